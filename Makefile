@@ -1,0 +1,47 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := vitsar_bootstrap vitsar_bottom_switch vitsar_switch_driver \
+         vitsar_dac_driver vitsar_comparator vitsar_vcm
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+
+.PHONY: all netlists rtl sim test clean
+
+all: netlists rtl
+
+# NETLISTS
+netlists: $(NETLISTS) spice/vitsar_cdac.spice
+
+# xschem leaves the top level commented out, so the sed turns it into a subcircuit
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p build/netlists $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/netlists --netlist_filename $*.spice $<
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+spice/vitsar_cdac.spice: scripts/gen_cdac.py
+	$(PYTHON) scripts/gen_cdac.py > $@.tmp && mv $@.tmp $@
+
+# SEQUENCER
+rtl: build/rtl/vitsar_seq.vvp
+
+build/rtl/vitsar_seq.vvp: rtl/vitsar_seq_cosim.sv rtl/vitsar_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# RUNS
+# sim converts the eight-point ramp at the typical corner and prints the codes
+sim: all
+	signoff sim signoff/vitsar.toml ramp --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/vitsar.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,174 @@
+vitsar_comparator decisions, speed, energy, kickback and device voltages
+
+* SUPPLY AND STROBE
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+vsupk vddk_src 0 {vdd}
+rsupk vddk_src vddk 1
+vstb strobe 0 pulse(0 {vdd} 500n 100p 100p 249.9n 500n)
+vstbk strobek 0 pulse(0 {vdd} 500n 100p 100p 249.9n 500n)
+
+* INPUTS
+* One value per strobe cycle, changed on the previous strobe fall. Cycle 0 presets the
+* latch; every 0.5 LSB case follows a decision of the other sign, so its output toggles.
+vinp src_p 0 pwl(0 0.41 750n 0.41 751n 0.46049 1250n 0.46049 1251n 0.45951 1750n 0.45951
++ 1751n 0.46049 2250n 0.46049 2251n 0.45951 2750n 0.45951 2751n 0.47 3250n 0.47 3251n 0.45951
++ 3750n 0.45951 3751n 0.51 4250n 0.51 4251n 0.45951 4750n 0.45951 4751n 0.45 5250n 0.45
++ 5251n 0.46049 5750n 0.46049 5751n 0.41 6250n 0.41 6251n 0.46049 6750n 0.46049 6751n 0.53951
++ 7250n 0.53951 7251n 0.54049 7750n 0.54049 7751n 0.53951 8250n 0.53951 8251n 0.54049
++ 8750n 0.54049 8751n 0.53 9250n 0.53 9251n 0.54049 9750n 0.54049 9751n 0.49 10250n 0.49
++ 10251n 0.54049 10750n 0.54049 10751n 0.55 11250n 0.55 11251n 0.53951 11750n 0.53951
++ 11751n 0.59 12250n 0.59 12251n 0.53951)
+vinn src_n 0 pwl(0 0.51 750n 0.51 751n 0.45951 1250n 0.45951 1251n 0.46049 1750n 0.46049
++ 1751n 0.45951 2250n 0.45951 2251n 0.46049 2750n 0.46049 2751n 0.45 3250n 0.45 3251n 0.46049
++ 3750n 0.46049 3751n 0.41 4250n 0.41 4251n 0.46049 4750n 0.46049 4751n 0.47 5250n 0.47
++ 5251n 0.45951 5750n 0.45951 5751n 0.51 6250n 0.51 6251n 0.45951 6750n 0.45951 6751n 0.54049
++ 7250n 0.54049 7251n 0.53951 7750n 0.53951 7751n 0.54049 8250n 0.54049 8251n 0.53951
++ 8750n 0.53951 8751n 0.55 9250n 0.55 9251n 0.53951 9750n 0.53951 9751n 0.59 10250n 0.59
++ 10251n 0.53951 10750n 0.53951 10751n 0.53 11250n 0.53 11251n 0.54049 11750n 0.54049
++ 11751n 0.49 12250n 0.49 12251n 0.54049)
+rinp src_p inp 10k
+rinn src_n inn 10k
+cinp inp 0 3.7p
+cinn inn 0 3.7p
+
+* COMPARATOR ON THE SOURCE
+xdut inp inn strobe cmp_p cmp_n vdd 0 vitsar_comparator
+cload_p cmp_p 0 10f
+cload_n cmp_n 0 10f
+
+* COMPARATOR ON FLOATING INPUTS
+* The switches open 20 ns before every even strobe from cycle 2 on and close 20 ns before
+* the next strobe, so the top plates float through a whole decision as in the converter.
+vhold hold 0 pwl(0 1 1480n 1 1481n 0 1980n 0 1981n 1 2480n 1 2481n 0 2980n 0 2981n 1
++ 3480n 1 3481n 0 3980n 0 3981n 1 4480n 1 4481n 0 4980n 0 4981n 1 5480n 1 5481n 0 5980n 0
++ 5981n 1 6480n 1 6481n 0 6980n 0 6981n 1 7480n 1 7481n 0 7980n 0 7981n 1 8480n 1 8481n 0
++ 8980n 0 8981n 1 9480n 1 9481n 0 9980n 0 9981n 1 10480n 1 10481n 0 10980n 0 10981n 1
++ 11480n 1 11481n 0 11980n 0 11981n 1 12480n 1 12481n 0 12980n 0 12981n 1)
+skp src_p kp hold 0 hold_switch
+skn src_n kn hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e16
+ckp kp 0 3.7p
+ckn kn 0 3.7p
+xkick kp kn strobek kcmp_p kcmp_n vddk 0 vitsar_comparator
+ckload_p kcmp_p 0 10f
+ckload_n kcmp_n 0 10f
+
+* Gear's default truncation tolerance lets a 0.5 LSB decision flip during regeneration
+* with nanosecond steps, so the step control is tightened instead of the step.
+.option trtol=1
+
+.control
+save vdd vdd_src vsup#branch vstb#branch strobe inp inn cmp_p cmp_n kp kn kcmp_p kcmp_n
++ xdut.tail xdut.drain_p xdut.drain_n xdut.out_p xdut.out_n xdut.win_p xdut.win_n
++ xdut.mid_p xdut.mid_n
+tran 1n 13u
+
+let vh = mean(vdd)/2
+let held = kp - kn
+compose positive values 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0
+compose half values 0 1 1 1 1 0 1 0 1 0 1 0 1 1 1 1 1 0 1 0 1 0 1 0 1
+
+* DECISIONS AND SPEED
+let errors = 0
+let worst_ns = 0
+let worst_kick = 0
+let k = 0
+while k lt 25
+  let tk = 500e-9*(k + 1)
+  let sgn = 2*positive[$&k] - 1
+  let t_early = tk + 240e-9
+  let t_late = tk + 490e-9
+  meas tran p1 find v(cmp_p) at=$&t_early
+  meas tran n1 find v(cmp_n) at=$&t_early
+  meas tran p2 find v(cmp_p) at=$&t_late
+  meas tran n2 find v(cmp_n) at=$&t_late
+  let good = (sgn gt 0)*(p1 gt vh)*(n1 lt vh)*(p2 gt vh)*(n2 lt vh) + (sgn lt 0)*(p1 lt vh)*(n1 gt vh)*(p2 lt vh)*(n2 gt vh)
+  if good lt 1
+    let errors = errors + 1
+    echo "wrong decision in cycle $&k"
+  end
+
+  let is_half = half[$&k]
+  if is_half gt 0
+    let t_from = tk - 5e-9
+    let tdec = 1
+    if sgn gt 0
+      meas tran tdec trig v(strobe) val=$&vh td=$&t_from rise=1 targ v(cmp_p) val=$&vh td=$&t_from rise=1
+    else
+      meas tran tdec trig v(strobe) val=$&vh td=$&t_from rise=1 targ v(cmp_n) val=$&vh td=$&t_from rise=1
+    end
+    if tdec gt worst_ns*1e-9
+      let worst_ns = tdec*1e9
+    end
+  end
+
+  * floating-input copy: even cycles from 2 on
+  let floating = (k gt 1)*((k - 2*floor(k/2)) lt 0.5)
+  if floating gt 0
+    meas tran kp1 find v(kcmp_p) at=$&t_early
+    meas tran kn1 find v(kcmp_n) at=$&t_early
+    let good = (sgn gt 0)*(kp1 gt vh)*(kn1 lt vh) + (sgn lt 0)*(kp1 lt vh)*(kn1 gt vh)
+    if good lt 1
+      let errors = errors + 1
+      echo "wrong decision on floating inputs in cycle $&k"
+    end
+    let t_before = tk - 5e-9
+    let t_after = tk + 475e-9
+    meas tran d_before find held at=$&t_before
+    meas tran d_after find held at=$&t_after
+    let kick = abs(d_after - d_before)
+    if kick gt worst_kick
+      let worst_kick = kick
+    end
+  end
+  let k = k + 1
+end
+
+* ENERGY
+* 24 whole strobe cycles; the strobe driver is charged at CV^2 from VDD
+let p_supply = -v(vdd_src)*vsup#branch
+let i_strobe = -vstb#branch
+let i_strobe_in = i_strobe*(i_strobe gt 0)
+meas tran e_supply integ p_supply from=750n to=12750n
+meas tran q_strobe integ i_strobe_in from=750n to=12750n
+let energy_supply = e_supply/24
+let energy_strobe = q_strobe*mean(vdd)/24
+
+* DEVICE VOLTAGES
+* every distinct terminal pair of every MOS in the cell, against the local VDD
+let zref = 0*vdd
+set first = ( inp inp xdut.drain_p inn inn xdut.drain_n strobe strobe xdut.tail xdut.out_n
++ xdut.drain_p xdut.drain_p xdut.drain_n xdut.drain_n vdd vdd strobe strobe strobe strobe vdd
++ strobe vdd xdut.out_p xdut.out_p xdut.win_p vdd xdut.out_n xdut.out_n xdut.win_n vdd cmp_n
++ cmp_n cmp_n cmp_p xdut.mid_n vdd cmp_p cmp_n cmp_p xdut.mid_p vdd cmp_n cmp_p )
+set second = ( xdut.drain_p xdut.tail xdut.tail xdut.drain_n xdut.tail xdut.tail xdut.tail zref
++ zref xdut.out_p xdut.out_n xdut.out_p xdut.out_p xdut.out_n xdut.out_n xdut.out_p vdd
++ xdut.out_p xdut.out_n xdut.drain_p xdut.drain_p xdut.drain_n xdut.drain_n xdut.win_p zref
++ zref xdut.win_p xdut.win_n zref zref xdut.win_n xdut.win_p zref cmp_p zref xdut.win_p
++ xdut.mid_n xdut.mid_n xdut.mid_n xdut.win_n xdut.win_n xdut.mid_p xdut.mid_p xdut.mid_p )
+let worst_stress = -10
+let i = 1
+while i le 44
+  let stress = vecmax(abs(v($first[$&i]) - v($second[$&i])) - vdd)
+  if stress gt worst_stress
+    let worst_stress = stress
+    set worst_pair = "$first[$&i] $second[$&i]"
+  end
+  let i = i + 1
+end
+
+echo "errors = $&errors"
+echo "decision_ns = $&worst_ns"
+let energy_pj = (energy_supply + energy_strobe)*1e12
+let energy_strobe_pj = energy_strobe*1e12
+let kick_uv = worst_kick*1e6
+let overstress_mv = worst_stress*1e3
+echo "energy_pj = $&energy_pj"
+echo "energy_strobe_pj = $&energy_strobe_pj"
+echo "kick_uv = $&kick_uv"
+echo "overstress_mv = $&overstress_mv"
+echo "worst pair: $worst_pair"
+.endc
+
+.end

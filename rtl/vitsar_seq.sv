@@ -1,0 +1,114 @@
+// SAR register and conversion control of the Vitsar converter.
+
+module vitsar_seq (
+    input  logic       CLK,
+    input  logic       EN,          // asynchronous, low clears everything
+    input  logic       compare_p,
+    input  logic       compare_n,
+    output logic       enable,
+    output logic       sample,
+    output logic       track,
+    output logic       dac_enable,
+    output logic [9:0] dac,
+    output logic       strobe,
+    output logic [9:0] dout,
+    output logic       valid
+);
+
+  localparam int LAST = 19;
+  localparam logic [9:0] MIDSCALE = 10'b10_0000_0000;
+
+  logic [9:0] sar;                  // trial code and decided bits
+  logic       keep;                 // comparator says the input is above the trial
+  logic       track_off;
+
+  // ENABLE SYNCHRONISER
+  logic en_meta;
+
+  always_ff @(posedge CLK or negedge EN)
+    if (!EN) {enable, en_meta} <= 2'b00;
+    else     {enable, en_meta} <= {en_meta, 1'b1};
+
+  // CYCLE COUNTER
+  // Starts at cycle 18, so that the two cycles after enable are hold and
+  // Cb is charged before the first track.
+  logic [4:0] cycle;
+  logic [4:0] next_cycle;
+  logic       fresh;                // no conversion started since enable
+  logic       first;                // first conversion after enable
+
+  assign next_cycle = (cycle == LAST) ? 5'd0 : cycle + 5'd1;
+
+  always_ff @(posedge CLK or negedge EN)
+    if (!EN) begin
+      cycle <= 5'd18;
+      fresh <= 1'b1;
+      first <= 1'b1;
+    end else if (enable) begin
+      cycle <= next_cycle;
+      if (next_cycle == 5'd0)  fresh <= 1'b0;
+      if (next_cycle == 5'd14 && !fresh) first <= 1'b0;
+    end
+
+  // HALF-CYCLE PHASE
+  // rise_toggle flips on every rising edge and fall_toggle follows it on the
+  // falling edge, so their XOR is high in the first half of each cycle.
+  logic rise_toggle, fall_toggle, first_half;
+
+  always_ff @(posedge CLK or negedge EN)
+    if (!EN) rise_toggle <= 1'b0;
+    else     rise_toggle <= ~rise_toggle;
+
+  always_ff @(negedge CLK or negedge EN)
+    if (!EN) fall_toggle <= 1'b0;
+    else     fall_toggle <= rise_toggle;
+
+  assign first_half = rise_toggle ^ fall_toggle;
+
+  // RISING-EDGE CONTROLS
+  logic track_on, strobe_on, midscale;
+
+  always_ff @(posedge CLK or negedge EN)
+    if (!EN) begin
+      sample    <= 1'b0;
+      track_on  <= 1'b0;
+      strobe_on <= 1'b0;
+      midscale  <= 1'b0;
+      dout      <= '0;
+      valid     <= 1'b0;
+    end else if (enable) begin
+      sample    <= (next_cycle == LAST) || (next_cycle <= 5'd1);
+      track_on  <= (next_cycle <= 5'd2);
+      strobe_on <= (next_cycle >= 5'd4) && (next_cycle <= 5'd13);
+      if (next_cycle == LAST)  midscale <= 1'b1;
+      if (next_cycle == 5'd3)  midscale <= 1'b0;
+      valid     <= (next_cycle == 5'd14) && !first;
+      if (next_cycle == 5'd14) dout <= sar;
+    end
+
+  // FALLING-EDGE CONTROLS
+  // Track ends and the SAR register moves half a cycle after the rising-edge
+  // controls, so no analog delay decides an order.
+  assign keep = compare_n && !compare_p;
+
+  always_ff @(negedge CLK or negedge EN)
+    if (!EN) begin
+      track_off  <= 1'b0;
+      dac_enable <= 1'b0;
+      sar        <= '0;
+    end else if (enable) begin
+      track_off  <= (cycle == 5'd2);
+      dac_enable <= (cycle >= 5'd3) && (cycle <= 5'd18) && !fresh;
+      if (cycle == LAST) sar <= MIDSCALE;
+      if (cycle >= 5'd4 && cycle <= 5'd13 && !fresh) begin
+        sar[13 - cycle] <= keep;
+        if (cycle != 5'd13) sar[12 - cycle] <= 1'b1;
+      end
+    end
+
+  // OUTPUTS
+  assign track  = track_on && !track_off;
+  assign strobe = strobe_on && first_half;
+  assign dac    = midscale ? MIDSCALE : sar;
+
+endmodule

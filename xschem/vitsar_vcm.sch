@@ -1,0 +1,113 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VREF}
+C {ipin.sym} -400 -380 0 0 {name=p2 lab=enable}
+C {opin.sym} -400 -360 0 0 {name=p3 lab=VCM}
+C {iopin.sym} -400 -340 0 0 {name=p4 lab=XP}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=XN}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=enable}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=enb}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {0.3u: enb inverter, static loads} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=enb}
+C {lab_pin.sym} 480 0 0 0 {name=l6 lab=enable}
+C {lab_pin.sym} 520 30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VSS}
+T {0.15u: enb inverter} 560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPE l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=VREF}
+C {lab_pin.sym} 980 0 0 0 {name=l10 lab=enb}
+C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=top}
+C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=VDD}
+T {1u/0.5u: a few kOhm against 1 MOhm. Gate at VDD is above its VREF source, so it is firmly off in sleep} 1060 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 0 0 0 {name=R1 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -30 0 1 {name=l13 lab=top}
+C {lab_pin.sym} 1500 30 0 1 {name=l14 lab=r1}
+T {rhigh 0.5u wide, about 250 kOhm each, 2 MOhm in all: 0.5 uA from VREF} 1560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 250 0 0 {name=R2 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 220 0 1 {name=l15 lab=r1}
+C {lab_pin.sym} 0 280 0 1 {name=l16 lab=r2}
+T {rhigh 0.5u wide, about 250 kOhm each, 2 MOhm in all: 0.5 uA from VREF} 60 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 500 250 0 0 {name=R3 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 220 0 1 {name=l17 lab=r2}
+C {lab_pin.sym} 500 280 0 1 {name=l18 lab=r3}
+T {rhigh 0.5u wide, about 250 kOhm each, 2 MOhm in all: 0.5 uA from VREF} 560 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 250 0 0 {name=R4 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 220 0 1 {name=l19 lab=r3}
+C {lab_pin.sym} 1000 280 0 1 {name=l20 lab=VCM}
+T {rhigh 0.5u wide, about 250 kOhm each, 2 MOhm in all: 0.5 uA from VREF} 1060 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 250 0 0 {name=R5 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 220 0 1 {name=l21 lab=VCM}
+C {lab_pin.sym} 1500 280 0 1 {name=l22 lab=r5}
+T {rhigh 0.5u wide, about 250 kOhm each, 2 MOhm in all: 0.5 uA from VREF} 1560 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=R6 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 470 0 1 {name=l23 lab=r5}
+C {lab_pin.sym} 0 530 0 1 {name=l24 lab=r6}
+T {rhigh 0.5u wide, about 250 kOhm each, 2 MOhm in all: 0.5 uA from VREF} 60 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 500 500 0 0 {name=R7 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 470 0 1 {name=l25 lab=r6}
+C {lab_pin.sym} 500 530 0 1 {name=l26 lab=r7}
+T {rhigh 0.5u wide, about 250 kOhm each, 2 MOhm in all: 0.5 uA from VREF} 560 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 500 0 0 {name=R8 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 470 0 1 {name=l27 lab=r7}
+C {lab_pin.sym} 1000 530 0 1 {name=l28 lab=VSS}
+T {rhigh 0.5u wide, about 250 kOhm each, 2 MOhm in all: 0.5 uA from VREF} 1060 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=CD1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 470 0 1 {name=l29 lab=VCM}
+C {lab_pin.sym} 1500 530 0 1 {name=l30 lab=VSS}
+T {40.0u square, about 2.40 pF: VCM decoupling against the kick of X at cycle 19} 1560 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=CD2 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 720 0 1 {name=l31 lab=VCM}
+C {lab_pin.sym} 0 780 0 1 {name=l32 lab=VSS}
+T {40.0u square, about 2.40 pF: VCM decoupling against the kick of X at cycle 19} 60 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=MNC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 520 720 0 1 {name=l33 lab=VCM}
+C {lab_pin.sym} 480 750 0 0 {name=l34 lab=enb}
+C {lab_pin.sym} 520 780 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 520 750 0 1 {name=l36 lab=VSS}
+T {0.5u/0.5u: holds VCM, and through the X clamps XP and XN, at VSS in sleep} 560 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=MNX1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1020 720 0 1 {name=l37 lab=XP}
+C {lab_pin.sym} 980 750 0 0 {name=l38 lab=enb}
+C {lab_pin.sym} 1020 780 0 1 {name=l39 lab=xpm}
+C {lab_pin.sym} 1020 750 0 1 {name=l40 lab=VSS}
+T {0.15u/0.13u: X clamps return to VCM, not VSS. Off, their low end then sits near 0.5 V, so an X near 0.9 V leaks below a pA and one near 0.1 V about 8 pA at ff, 85 C. Minimum width and length give the highest threshold} 1060 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=MNX2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1520 720 0 1 {name=l41 lab=xpm}
+C {lab_pin.sym} 1480 750 0 0 {name=l42 lab=enb}
+C {lab_pin.sym} 1520 780 0 1 {name=l43 lab=VCM}
+C {lab_pin.sym} 1520 750 0 1 {name=l44 lab=VSS}
+T {0.15u/0.13u: second device of the XP stack} 1560 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNX3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 20 970 0 1 {name=l45 lab=XN}
+C {lab_pin.sym} -20 1000 0 0 {name=l46 lab=enb}
+C {lab_pin.sym} 20 1030 0 1 {name=l47 lab=xnm}
+C {lab_pin.sym} 20 1000 0 1 {name=l48 lab=VSS}
+T {0.15u/0.13u: XN clamp, same as XP} 60 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MNX4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 520 970 0 1 {name=l49 lab=xnm}
+C {lab_pin.sym} 480 1000 0 0 {name=l50 lab=enb}
+C {lab_pin.sym} 520 1030 0 1 {name=l51 lab=VCM}
+C {lab_pin.sym} 520 1000 0 1 {name=l52 lab=VSS}
+T {0.15u/0.13u: second device of the XN stack} 560 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1000 0 0 {name=CWVCM model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 970 0 1 {name=l53 lab=VCM}
+C {lab_pin.sym} 1000 1030 0 1 {name=l54 lab=VSS}
+T {VCM route to both bottom-plate switches, about 200 um} 1060 1040 0 0 0.2 0.2 {}
