@@ -40,7 +40,7 @@ Vdac0 dac0 0 0
 xdut vinp vinn vref vdd 0 sample track dac_enable
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe enable compare_p compare_n vitsar_analog
 
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15
+.options method=gear reltol=1e-5 vntol=1e-9 gmin=1e-15 abstol=1e-15
 .control
 save xdut.xp xdut.xn
 set wr_singlescale

@@ -50,7 +50,7 @@ def deck(header, cells, probes, fixture):
     ]
     lines += input_sources()
     lines += probes
-    lines += [".options method=gear reltol=1e-4", ".control"]
+    lines += [".control"]
     return lines
 
 

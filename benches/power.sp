@@ -8,11 +8,14 @@ Vtrain vtrain 0 0
 Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 249n 500n 71)
 Ven en 0 PWL(0 0 0.6u 0 0.601u {vdd} 35.249u {vdd} 35.25u 0)
 
+* SUPPLY LEVELS FOR THE CONTROL SECTION
+.csparam supply_volts={vdd}
+.csparam reference_volts={vref}
+
 * INPUT, CODE 665
 Vinp vinps 0 0.65
 Vinn vinns 0 0.35
 
-.options method=gear reltol=1e-4
 .control
 save i(vsupply) i(vreference)
 tran 50n 65u
@@ -22,7 +25,7 @@ meas tran reference_active avg i(vreference) from=12.5u to=32.5u
 * from 10 us after power-down
 meas tran supply_sleep avg i(vsupply) from=45u to=65u
 meas tran reference_sleep avg i(vreference) from=45u to=65u
-let active_uw = -1e6 * (supply_active * vdd + reference_active * vref)
+let active_uw = -1e6 * (supply_active * supply_volts + reference_active * reference_volts)
 let sleep_na = -1e9 * (supply_sleep + reference_sleep)
 print active_uw sleep_na
 .endc

@@ -44,7 +44,6 @@ Vexpected expected 0 PWL(0 {code1*1m}
 + 75u {code6*1m} 75.1u {code7*1m}
 + 85u {code7*1m} 85.1u {code8*1m})
 
-.options method=gear reltol=1e-4
 .control
 save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 expected
 tran 50n 90.2u

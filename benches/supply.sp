@@ -34,7 +34,6 @@ Vinn vinns 0 PWL(0 {0.5-0.5*(base)}
 + 67.5u {0.5-0.5*(base+5*step)} 67.6u {0.5-0.5*(base+6*step)}
 + 77.5u {0.5-0.5*(base+6*step)} 77.6u {0.5-0.5*(base+7*step)})
 
-.options method=gear reltol=1e-4
 .control
 save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 set wr_singlescale

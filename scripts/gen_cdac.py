@@ -49,7 +49,7 @@ def netlist(width, length):
         "",
     ]
     ports = " ".join(name for name, _ in plates())
-    lines.append(f".subckt vitsar_cdac X {ports}")
+    lines.append(f".subckt vitsar_cdac X {ports} VSS")
     lines.append("")
 
     lines.append("* UNITS")
@@ -58,13 +58,12 @@ def netlist(width, length):
         for index in range(count):
             lines.append(f"XC{tag}_{index} X {name} cap_cmim w={width:g}u l={length:g}u")
 
-    # The subcircuit has no VSS port, so the wire loads return to global ground.
     lines.append("")
     lines.append("* WIRE LOADS")
-    lines.append(f"XWX X 0 cparasitic c={TOP_PLATE_FF:g}f")
+    lines.append(f"XWX X VSS cparasitic c={TOP_PLATE_FF:g}f")
     for name, count in plates():
         load = PLATE_TRUNK_FF + PLATE_PER_UNIT_FF * count
-        lines.append(f"XW{name} {name} 0 cparasitic c={load:g}f")
+        lines.append(f"XW{name} {name} VSS cparasitic c={load:g}f")
 
     lines.append("")
     lines.append(".ends vitsar_cdac")

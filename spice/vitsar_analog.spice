@@ -14,8 +14,8 @@ xsampler VINP VINN XP XN VCM
 + ONP ONBP TKP TKBP ONN ONBN TKN TKBN enable VDD VSS vitsar_sampler
 
 * CAPACITOR ARRAYS
-xcdacp XP PP9 PP8 PP7 PP6 PP5 PP4 PP3 PP2 PP1 PP0 PPD vitsar_cdac
-xcdacn XN PN9 PN8 PN7 PN6 PN5 PN4 PN3 PN2 PN1 PN0 PND vitsar_cdac
+xcdacp XP PP9 PP8 PP7 PP6 PP5 PP4 PP3 PP2 PP1 PP0 PPD VSS vitsar_cdac
+xcdacn XN PN9 PN8 PN7 PN6 PN5 PN4 PN3 PN2 PN1 PN0 PND VSS vitsar_cdac
 
 * CDAC DRIVERS
 * The N-side driver of each bit takes its data from the P-side driver's

@@ -30,7 +30,7 @@ def test_header_and_ports():
     text = run().stdout
     assert "generated" in text.splitlines()[0].lower()
     assert "scripts/gen_cdac.py" in text.splitlines()[0]
-    assert ".subckt vitsar_cdac X P9 P8 P7 P6 P5 P4 P3 P2 P1 P0 PD\n" in text
+    assert ".subckt vitsar_cdac X P9 P8 P7 P6 P5 P4 P3 P2 P1 P0 PD VSS\n" in text
 
 
 def test_unit_counts(default_units):
@@ -76,3 +76,8 @@ def test_garbled_option():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "invalid float" in result.stderr
+
+
+def test_committed_netlist_is_current():
+    committed = (SCRIPT.parent.parent / "spice" / "vitsar_cdac.spice").read_text()
+    assert run().stdout == committed

@@ -1,5 +1,8 @@
 bootstrapped input switch with its driver: track, hold, full-scale steps, sleep and wake
 
+* tighter than the converter runs, for edge peaks
+.options method=gear reltol=1e-4
+
 * SUPPLIES
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1

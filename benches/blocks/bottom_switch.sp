@@ -1,5 +1,8 @@
 bottom-plate switch: settling of X at the end of cycle 19 and off leakage
 
+* tighter than the converter runs, for edge peaks
+.options method=gear reltol=1e-4
+
 * SUPPLIES
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1

@@ -1,5 +1,8 @@
 vitsar_comparator decisions, speed, energy, kickback and device voltages
 
+* tighter than the converter runs, for edge peaks
+.options method=gear reltol=1e-4
+
 * SUPPLY AND STROBE
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1

@@ -1,5 +1,8 @@
 vitsar_dac_driver on the MSB plate of vitsar_cdac
 
+* tighter than the converter runs, for edge peaks
+.options method=gear reltol=1e-4
+
 * SUPPLIES
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
@@ -23,7 +26,7 @@ Ven en 0 pwl(0 0 20n 0 20.1n {vdd} 1500n {vdd} 1500.1n 0 1600n 0 1600.1n {vdd} 1
 
 * DEVICE UNDER TEST, MSB PLATE WITH X HELD
 Xdut d db de en p9 vref vdd 0 vitsar_dac_driver
-Xcdac x p9 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
+Xcdac x p9 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
 Vx x 0 0.5
 
 * N-SIDE DRIVER ON DB, OWN SUPPLIES
@@ -41,7 +44,7 @@ Vhold_hi pl_hi 0 0.95
 
 .control
 save v(d) v(db) v(de) v(en) v(p9) v(pn) v(vdd) v(vref) v(vdd_src) v(vref_src)
-+ v(xdut.dbs) v(xdut.deb) v(xdut.des) v(xdut.ds) v(xdut.enb) v(xdut.ens) v(xdut.gn) v(xdut.gp) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.t)
++ v(xdut.enb) v(xdut.ens) v(xdut.gp) v(xdut.r) v(xdut.s1) v(xdut.s2) v(xdut.u) v(xdut.x) v(xdut.xb)
 + i(Vsupply) i(Vreference) i(Vhold_lo) i(Vhold_mid) i(Vhold_hi)
 tran 0.05n 2100n 0 0.5n
 
@@ -96,19 +99,14 @@ echo "release_drift_mv = $&release_drift_mv"
 
 * OVERSTRESS, EVERY DEVICE OF THE DUT
 let worst = -10
-foreach pair v(xdut.gp)-v(vref) v(xdut.gp)-v(p9) v(p9)-v(vref) v(xdut.gn) v(xdut.gn)-v(p9) v(p9)
-+ v(d)-v(vdd) v(d)-v(db) v(db)-v(vdd) v(d) v(db) v(de)-v(vdd) v(de)-v(xdut.deb)
-+ v(xdut.deb)-v(vdd) v(de) v(xdut.deb) v(en)-v(vdd) v(en)-v(xdut.enb) v(xdut.enb)-v(vdd)
-+ v(en) v(xdut.enb) v(db)-v(xdut.ds) v(xdut.ds)-v(vdd) v(xdut.ds) v(xdut.deb)-v(xdut.des)
-+ v(xdut.des)-v(vdd) v(xdut.des) v(xdut.enb)-v(xdut.ens) v(xdut.ens)-v(vdd) v(xdut.ens)
-+ v(xdut.ds)-v(xdut.dbs) v(xdut.dbs)-v(vdd) v(xdut.dbs) v(xdut.ens)-v(xdut.gp)
-+ v(xdut.gp)-v(vdd) v(xdut.des)-v(xdut.gp) v(xdut.ds)-v(xdut.gp) v(xdut.ds)-v(xdut.s1)
-+ v(xdut.gp)-v(xdut.s1) v(xdut.des)-v(xdut.s2) v(xdut.des)-v(xdut.s1) v(xdut.s1)-v(xdut.s2)
-+ v(xdut.ens)-v(xdut.s2) v(xdut.s2) v(xdut.s1)-v(vdd) v(xdut.s2)-v(vdd)
-+ v(xdut.des)-v(xdut.t) v(xdut.t)-v(vdd) v(xdut.dbs)-v(xdut.t) v(xdut.dbs)-v(xdut.s3)
-+ v(xdut.t)-v(xdut.s3) v(xdut.des)-v(xdut.s3) v(xdut.s3) v(xdut.s3)-v(vdd)
-+ v(xdut.ens)-v(xdut.gn) v(xdut.gn)-v(vdd) v(xdut.t)-v(xdut.gn) v(xdut.t)-v(xdut.s4)
-+ v(xdut.gn)-v(xdut.s4) v(xdut.ens)-v(xdut.s4) v(xdut.s4) v(xdut.s4)-v(vdd)
+foreach pair v(xdut.gp)-v(vref) v(xdut.gp)-v(p9) v(p9)-v(vref) v(de)-v(xdut.r) v(de)-v(p9)
++ v(p9)-v(xdut.r) v(db) v(db)-v(xdut.r) v(xdut.r) v(xdut.enb)-v(xdut.u) v(xdut.enb)-v(p9)
++ v(p9)-v(xdut.u) v(xdut.enb) v(xdut.u) v(d)-v(vdd) v(d)-v(db) v(db)-v(vdd) v(d) v(en)-v(vdd)
++ v(en)-v(xdut.enb) v(xdut.enb)-v(vdd) v(en) v(xdut.enb)-v(xdut.ens) v(xdut.ens)-v(vdd)
++ v(xdut.ens) v(de)-v(vdd) v(de)-v(xdut.xb) v(xdut.xb)-v(vdd) v(xdut.ens)-v(xdut.xb)
++ v(de)-v(xdut.s2) v(xdut.xb)-v(xdut.s2) v(xdut.ens)-v(xdut.s2) v(xdut.s2) v(xdut.xb)-v(xdut.x)
++ v(xdut.x)-v(vdd) v(xdut.xb) v(xdut.x) v(d)-v(xdut.gp) v(xdut.gp)-v(vdd) v(xdut.x)-v(xdut.gp)
++ v(d)-v(xdut.s1) v(xdut.gp)-v(xdut.s1) v(xdut.x)-v(xdut.s1) v(xdut.s1)
   let excess = vecmax(abs($pair) - v(vdd))
   if excess > worst
     let worst = excess

@@ -1,5 +1,8 @@
 vitsar_vcm wake, kick, sleep and clamp leakage
 
+* tighter than the converter runs, for edge peaks
+.options method=gear reltol=1e-4
+
 .option gmin=1e-15 abstol=1e-15
 
 * SUPPLIES

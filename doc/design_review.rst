@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+no part in it and worked from the requirements and the plan alone. They
+worked concrete cases through it and reported only faults they could show.
+A second reading of the plan later added four cases (S1 to S4). Every
+finding below names the test or run that covers it. Runs named as benches
+are entries of ``signoff/vitsar.toml`` and run at the tt, slow and fast
+corners unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Slow corner, VINP = 1.0 V in track: the node between the gate
+       pull-down M4 and its cascode M4c floats near VDD - Vth, so M4c sees
+       about 1.4 V.
+     - serious
+     - M4H, a PMOS on M4's gate, forms an inverter with M4, so the node is
+       driven to VDD in track and never floats.
+     - ``bootstrap`` bench with 0, 1.0 and 1.05 V inputs
+       (``overstress_mv``, ``g_minus_n_mv``, goal at 50 mV); ``enable``
+       bench (overstress row).
+   * - R2
+     - The plates jump from the last code to the next input while X is
+       held only by a slow switch, pushing X about 0.25 V below VSS.
+     - serious
+     - The sequencer sets the midscale trial code and raises sample at
+       cycle 19, and releases the drivers half a cycle later, so X moves
+       at most 0.45 V.
+     - ``enable`` bench, conversions alternating between +0.9 and -0.9 of
+       full scale (overstress row).
+   * - R3
+     - Lifting the bottom plate of a charged Cb with a strong pull-up drives
+       Y to about 2 V; pulling it down at wake with Cb empty forward-biases
+       M3's well.
+     - serious
+     - The discharge pull-up is a 0.15/4 um PMOS, about 200 times the
+       resistance of M3, in series with a device gated by G, so it acts
+       only once G is low. The hold pull-down returns through a slowly
+       rising ``enable_late``.
+     - ``bootstrap`` bench, sleep and wake episode (``overstress_mv``,
+       ``cb_sleep_mv``); ``enable`` bench.
+   * - R4
+     - With the drivers released and the divider half open in sleep, VCM,
+       X and the floating plates drift past the rails.
+     - serious
+     - Every plate is driven to VSS while enable is low, VCM is clamped to
+       VSS, and each X node is clamped to VCM through two stacked NMOS.
+       The divider opens at VREF.
+     - ``enable`` bench, 100 us asleep after EN falls during a full-scale
+       track; ``dac_driver`` bench (``plate_sleep_mv``).
+   * - R5
+     - EN falls and the host stops CLK on the same edge; a clocked enable
+       never falls and the divider keeps drawing 500 nA.
+     - serious
+     - EN clears every register of ``vitsar_seq`` asynchronously, enable
+       included.
+     - ``power`` bench, CLK stopped on the EN falling edge (sleep_current
+       row, tt). The reset test in Icarus is not built yet and is listed
+       in ``signoff/pending``.
+   * - R6
+     - A 1.14 um square unit is 1.2996 um2, under the 1.30 um2 MIM
+       minimum, so every unit fails DRC.
+     - serious
+     - 1.5 um square units; the CDAC generator refuses a unit narrower
+       than 1.14 um or smaller than 1.30 um2.
+     - ``tests/test_gen_cdac.py``. The DRC of a generated tile comes with
+       the layout and is listed in ``signoff/pending``.
+   * - R7
+     - XP and XN sit on opposite sides of VCM in the droop case, so their
+       leakages add; 35 pA each on 2.4 pF droops 0.26 mV.
+     - serious
+     - 25 pA budget per node on the larger array, 8 pA of it for the
+       comparator gate; narrow, long comparator input pair.
+     - ``droop`` bench, both polarities, fast corner, ten mismatch
+       samples, gmin and abstol 1e-15 (droop row); ``comparator_leak``
+       bench.
+   * - R8
+     - In sleep the hold pull-down of Cb's bottom plate fights the
+       discharge pull-up, a DC path of microamperes.
+     - serious
+     - The hold pull-down returns through a device gated by
+       ``enable_late``, off in sleep.
+     - ``power`` bench (sleep_current row, tt); ``bootstrap`` bench
+       (``sleep_na``). A separate transient logging that node's currents
+       was not run.
+   * - R9
+     - At the end of track M4c, or M3 and M6, can see 1.5 V for a few
+       nanoseconds, depending on which node moves first.
+     - serious
+     - M4's gate is delayed 2 to 3 ns, so the bottom plate of Cb falls
+       first and G drops with it before M4 acts. The hold stays a single
+       sequencer line.
+     - ``bootstrap`` bench (``g_minus_n_mv``, ``y_minus_g_mv``,
+       ``overstress_mv``); ``enable`` bench.
+   * - R10
+     - The bottom-plate switch has 0.58 V of gate drive at slow yet may
+       leak only the droop budget at fast and 85 C.
+     - serious
+     - Stacked NMOS (1.4 um) in parallel with stacked PMOS (1.0 um). It
+       settles at slow but leaks about 65 pA at fast with X at 0.1 V,
+       over its 17 pA share; the droop row judges the sum.
+     - ``bottom_switch`` bench (``settle_err_mv`` goal at 0.25 mV,
+       ``leak_low_pa``); ``droop`` bench; ``ramp`` at the slow corner.
+   * - S1
+     - Ramp points on codes 64, 192, ... 960 leave the six low bits all 0,
+       so swapped low bits or a wrong unit count pass unseen.
+     - serious
+     - The ramp codes (71, 187, 336, 436, 582, 695, 824, 948) give every
+       bit both values and each bit its own pattern.
+     - ``tests/test_ramp_points.py``; ``ramp`` bench.
+   * - S2
+     - The X clamps of the VCM divider leak unequally when XP and XN sit on
+       opposite sides of VCM, and the droop bench left them out.
+     - serious
+     - The droop bench holds the whole analog top, VCM divider included.
+       The X clamps are two stacked NMOS returning to VCM, which leak
+       about 8 pA at fast with X at 0.1 V; to VSS they leaked over
+       100 pA.
+     - ``droop`` bench; ``vcm`` bench (``clamp_leak_pa``).
+   * - S3
+     - The supply train meets every clock edge at one phase, so a single
+       run may miss the phase that hurts.
+     - moderate
+     - The train runs at delays of 0, 2, 20 and 45 ns from the clock edge
+       and the bench reports the largest mean shift.
+     - ``supply`` bench (supply_steps row).
+   * - S4
+     - valid marks the first conversion after enable, taken while VCM
+       settles, as a good reading.
+     - serious
+     - valid stays low for the first conversion after enable and is a
+       one-cycle pulse from cycle 14 of each later one.
+     - ``ramp`` and ``enable`` benches count the valid readings (8 of 9
+       and 3 of 4 conversions). The logic bench is not built yet and is
+       listed in ``signoff/pending``.

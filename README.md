@@ -1,0 +1,83 @@
+# Vitsar
+
+Vitsar is a 10-bit, 100 kS/s fully differential SAR converter IP on IHP SG13G2
+for the housekeeping channel of a low-power radio. It measures battery,
+temperature-sensor and RSSI voltages between radio bursts and sleeps between
+readings. It uses sg13_lv devices and cap_cmim units on one supply of 1.08 to
+1.32 V over -40 to 85 C. Full scale is ±1.0 V differential around a common mode
+of 0.5 V, with a 2 MHz clock and a 1.0 V reference from the host.
+
+The input is sampled on the bottom plate of a binary capacitor array. During
+track, the common top plates (XP, XN) are held at VCM by stacked bottom-plate
+switches while every bit plate follows the input through a bootstrapped NMOS
+switch. The bottom-plate switches open first, and that edge is the sampling
+instant. The CDAC drivers then move the plates between VREF and VSS and a
+StrongARM comparator decides each bit. A SystemVerilog sequencer holds the SAR
+register and the conversion control.
+
+## Block diagram
+
+```
+            VINP              VINN                VREF
+              |                 |                   |
+     +--------+--------+ +------+----------+   +----+-------+
+     | vitsar_bootstrap| | vitsar_bootstrap|   | vitsar_vcm |---- VCM
+     |  11 NMOS fingers| |  11 NMOS fingers|   | 2 MOhm,    |     |
+     +--------+--------+ +------+----------+   | clamps     |     |
+              | PP9..PPD        | PN9..PND     +------------+     |
+     +--------+--------+ +------+----------+                      |
+     |  vitsar_cdac P  | |  vitsar_cdac N  |<-- 22 x vitsar_dac_driver
+     |  1024 units     | |  1024 units     |    (VREF / VSS / released)
+     +--------+--------+ +------+----------+                      |
+              XP                XN                                |
+              +--- vitsar_bottom_switch x2 (to VCM) --------------+
+              |                 |
+           +--+-----------------+--+
+           |   vitsar_comparator   |--> compare_p, compare_n
+           +-----------------------+          |
+                                              v
+   CLK, EN --> vitsar_seq (SystemVerilog) --> sample, track, dac_enable,
+                                              dac[9:0], strobe, enable,
+                                              dout[9:0], valid
+   sample, track --> vitsar_switch_driver x2 --> bottom switches, bootstrap
+```
+
+| Cell | Form | Content |
+|---|---|---|
+| vitsar_bootstrap | xschem | bootstrapped NMOS switch, 11 fingers, stacked gate pull-down |
+| vitsar_bottom_switch | xschem | stacked NMOS and PMOS from X to VCM |
+| vitsar_switch_driver | xschem | buffers for sample and track, one per side |
+| vitsar_dac_driver | xschem | tri-state plate driver from VREF to VSS |
+| vitsar_comparator | xschem | StrongARM latch with SR latch |
+| vitsar_vcm | xschem | rhigh divider VREF/2 with enable switch, decoupling and clamps |
+| vitsar_cdac | SPICE, typed out by `scripts/gen_cdac.py` | 1024 cap_cmim units per side |
+| vitsar_sampler | SPICE | both bootstrapped switches and both bottom-plate switches |
+| vitsar_analog | SPICE | the analog top |
+| vitsar_seq | SystemVerilog | SAR register, conversion control, enable synchroniser |
+
+## Setting up and running
+
+The machine needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with
+d_cosim, Icarus Verilog, xschem, GNU make, Python 3.11 and the sign-off
+command `signoff`, which this project needs but does not provide. On a fresh
+machine:
+
+```
+python3 -m venv .venv && . .venv/bin/activate && pip install -r requirements.txt
+make sim     # converts the 8-point ramp at the typical corner and prints the codes
+make test    # what CI runs: pytest, then signoff run, then signoff/pending
+```
+
+`signoff run signoff/vitsar.toml` judges every row of the specification over
+the tt, slow and fast corners. Its last line gives the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`, which `make test` prints.
+
+## Results
+
+RESULTS_TABLE
+
+## Documents
+
+- `doc/design_review.rst`: the review findings and the run that covers each.
+- `doc/design_notes.rst`: design failures met, with cause and fix.
