@@ -7,7 +7,6 @@ from measure import codes, netlist, overstress, spice  # noqa: E402
 from measure.waves import WaveError, read_wrdata  # noqa: E402
 
 HIERARCHY = ["spice/vitsar_sampler.spice", "spice/vitsar_analog.spice"]
-FIXTURE = "benches/converter.inc"
 OUTPUTS = ["valid"] + [f"dout{bit}" for bit in range(9, -1, -1)]
 
 # STIMULUS
@@ -63,11 +62,10 @@ def main():
     sources = [open(cells).read()]
     sources += [open(os.path.join(spice.ROOT, path)).read() for path in HIERARCHY]
     circuits = netlist.read_subcircuits(sources)
-    with open(os.path.join(spice.ROOT, FIXTURE)) as handle:
-        fixture = handle.read().replace("$ROOT", spice.ROOT).splitlines()
+    fixture = spice.converter_fixture()
     top = [line for line in netlist.logical_lines("\n".join(fixture)) if line.startswith("xdut ")]
     if len(top) != 1:
-        raise WaveError(f"{FIXTURE} must hold exactly one xdut line")
+        raise WaveError("the converter fixture must hold exactly one xdut line")
     nodes, subcircuit = netlist.instance_nodes(top[0].split())
     devices = netlist.flatten_mos(circuits, subcircuit, "xdut", nodes)
     probes, groups = overstress.probe_lines(devices, "vdd")

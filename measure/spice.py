@@ -21,26 +21,16 @@ def spiceinit(folder):
 
 def run(folder, deck_name, deck_text, timeout):
     """Run one ngspice deck in folder; returns the log text, raising on any failure."""
-    spiceinit(folder)
-    path = os.path.join(folder, deck_name)
-    with open(path, "w") as handle:
-        handle.write(deck_text)
-    log_path = path.rsplit(".", 1)[0] + ".log"
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise WaveError(f"ngspice ran over {timeout} s on {path}") from error
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise WaveError(f"ngspice exited {result.returncode} on {path}; see {log_path}")
+    return finish(start(folder, deck_name, deck_text), timeout)
+
+
+def check(text, returncode, path, log_path):
+    if returncode != 0:
+        raise WaveError(f"ngspice exited {returncode} on {path}; see {log_path}")
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "failed!" in lowered or "simulation(s) aborted" in lowered:
             raise WaveError(f"{path}: {line.strip()}")
-    return text
 
 
 def figures(text):
@@ -51,3 +41,38 @@ def figures(text):
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     return found
+
+
+def converter_fixture(path="benches/converter.inc"):
+    """Lines of the whole-converter fixture, with $ROOT filled in."""
+    with open(os.path.join(ROOT, path)) as handle:
+        return handle.read().replace("$ROOT", ROOT).splitlines()
+
+
+def start(folder, deck_name, deck_text):
+    """Start one ngspice run in its own folder; finish() collects it."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    path = os.path.join(folder, deck_name)
+    with open(path, "w") as handle:
+        handle.write(deck_text)
+    log_path = path.rsplit(".", 1)[0] + ".log"
+    log = open(log_path, "w")
+    process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT)
+    return process, log, path, log_path
+
+
+def finish(started, timeout):
+    process, log, path, log_path = started
+    try:
+        process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        process.kill()
+        raise WaveError(f"ngspice ran over {timeout} s on {path}") from error
+    finally:
+        log.close()
+    with open(log_path) as handle:
+        text = handle.read()
+    check(text, process.returncode, path, log_path)
+    return text

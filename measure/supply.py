@@ -1,10 +1,7 @@
-import os
-import sys
-
 import numpy as np
 
 from .codes import valid_codes
-from .waves import WaveError, need, read_wrdata
+from .waves import WaveError, need
 
 OUTPUTS = [f"dout{bit}" for bit in range(9, -1, -1)]
 QUIET = "quiet"
@@ -27,26 +24,3 @@ def largest_shift(quiet, disturbed):
     shifts = {name: abs(mean - quiet) for name, mean in disturbed.items()}
     name = max(shifts, key=shifts.get)
     return name, shifts[name]
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        means = {name: mean_code(read_wrdata(os.path.join(folder, f"supply_{name}.txt")), vdd)
-                 for name in [QUIET] + DELAYS}
-    except (KeyError, ValueError, WaveError) as problem:
-        print(f"supply: {problem}", file=sys.stderr)
-        return 1
-    quiet = means.pop(QUIET)
-    name, shift = largest_shift(quiet, means)
-    print(f"mean code quiet: {quiet:.4f}")
-    for delay, mean in means.items():
-        print(f"mean code, train delayed {delay}: {mean:.4f}")
-    print(f"worst delay: {name}")
-    print(f"code_shift_lsb = {shift:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -31,11 +31,13 @@ module vitsar_seq (
 
   // CYCLE COUNTER
   // Starts at cycle 18, so that the two cycles after enable are hold and
-  // Cb is charged before the first track.
+  // Cb is charged before the first track. The first conversion after enable
+  // samples while VCM still rises, so its plates stay released and its
+  // comparator idles; a full-scale input would otherwise push X below VSS.
   logic [4:0] cycle;
   logic [4:0] next_cycle;
   logic       fresh;                // no conversion started since enable
-  logic       first;                // first conversion after enable
+  logic       first;                // no conversion finished since enable
 
   assign next_cycle = (cycle == LAST) ? 5'd0 : cycle + 5'd1;
 
@@ -46,8 +48,10 @@ module vitsar_seq (
       first <= 1'b1;
     end else if (enable) begin
       cycle <= next_cycle;
-      if (next_cycle == 5'd0)  fresh <= 1'b0;
-      if (next_cycle == 5'd14 && !fresh) first <= 1'b0;
+      if (next_cycle == 5'd0) begin
+        fresh <= 1'b0;
+        if (!fresh) first <= 1'b0;
+      end
     end
 
   // HALF-CYCLE PHASE
@@ -79,7 +83,7 @@ module vitsar_seq (
     end else if (enable) begin
       sample    <= (next_cycle == LAST) || (next_cycle <= 5'd1);
       track_on  <= (next_cycle <= 5'd2);
-      strobe_on <= (next_cycle >= 5'd4) && (next_cycle <= 5'd13);
+      strobe_on <= (next_cycle >= 5'd4) && (next_cycle <= 5'd13) && !first;
       if (next_cycle == LAST)  midscale <= 1'b1;
       if (next_cycle == 5'd3)  midscale <= 1'b0;
       valid     <= (next_cycle == 5'd14) && !first;
@@ -98,9 +102,9 @@ module vitsar_seq (
       sar        <= '0;
     end else if (enable) begin
       track_off  <= (cycle == 5'd2);
-      dac_enable <= (cycle >= 5'd3) && (cycle <= 5'd18) && !fresh;
+      dac_enable <= (cycle >= 5'd3) && (cycle <= 5'd18) && !first;
       if (cycle == LAST) sar <= MIDSCALE;
-      if (cycle >= 5'd4 && cycle <= 5'd13 && !fresh) begin
+      if (cycle >= 5'd4 && cycle <= 5'd13 && !first) begin
         sar[13 - cycle] <= keep;
         if (cycle != 5'd13) sar[12 - cycle] <= 1'b1;
       end

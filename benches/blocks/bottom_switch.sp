@@ -1,4 +1,4 @@
-bottom-plate switch: settling of X at the end of cycle 19 and off leakage
+bottom-plate switch: settling of X at the end of cycle 19, off leakage and device voltages
 
 * tighter than the converter runs, for edge peaks
 .options method=gear reltol=1e-4
@@ -37,8 +37,26 @@ vhold_high hold_high 0 0.9
 vsense_high hold_high x_leak_high 0
 xswitch_leak_high x_leak_high vcm on_off onb_off vdd vss vitsar_bottom_switch
 
+* HOLD AT THE RAILS OF THE X RANGE, FOR DEVICE VOLTAGES
+vrail_low x_rail_low 0 0
+xswitch_rail_low x_rail_low vcm on_off onb_off vdd vss vitsar_bottom_switch
+vrail_high x_rail_high 0 1.0
+xswitch_rail_high x_rail_high vcm on_off onb_off vdd vss vitsar_bottom_switch
+
+* DEVICE VOLTAGES
+* Largest of |Vgs|, |Vgd| and |Vds| over the five devices of one switch, less VDD.
+.func excess3(a, b, c) {max(max(abs(a-b), abs(a-c)), abs(b-c))}
+.func worst(x, on, onb, mid, well) {max(max(max(excess3(x, onb, vcm_level()), excess3(x, on, mid)), max(excess3(mid, on, vcm_level()), excess3(well, on, vdd_level()))), excess3(well, on, vcm_level()))}
+.func vcm_level() {v(vcm)}
+.func vdd_level() {v(vdd)}
+b_excess_high excess_high 0 v = worst(v(x_high), v(on_high), v(onb_high), v(xswitch_high.mid), v(xswitch_high.well)) - v(vdd)
+b_excess_low excess_low 0 v = worst(v(x_low), v(on_low), v(onb_low), v(xswitch_low.mid), v(xswitch_low.well)) - v(vdd)
+b_excess_rail0 excess_rail0 0 v = worst(v(x_rail_low), v(on_off), v(onb_off), v(xswitch_rail_low.mid), v(xswitch_rail_low.well)) - v(vdd)
+b_excess_rail1 excess_rail1 0 v = worst(v(x_rail_high), v(on_off), v(onb_off), v(xswitch_rail_high.mid), v(xswitch_rail_high.well)) - v(vdd)
+
 .options gmin=1e-15 abstol=1e-15
 .save v(x_high) v(x_low) v(vcm) v(on_high) v(onb_high) i(vsense_low) i(vsense_high)
+.save v(excess_high) v(excess_low) v(excess_rail0) v(excess_rail1)
 
 .control
 tran 1n 2u
@@ -58,7 +76,14 @@ meas tran leak_low avg i(vsense_low) from=1.7u to=2u
 meas tran leak_high avg i(vsense_high) from=1.7u to=2u
 let leak_low_pa = abs(leak_low) * 1e12
 let leak_high_pa = abs(leak_high) * 1e12
+meas tran excess_settle_high max v(excess_high)
+meas tran excess_settle_low max v(excess_low)
+meas tran excess_hold_low max v(excess_rail0)
+meas tran excess_hold_high max v(excess_rail1)
+let overstress = max(max(excess_settle_high, excess_settle_low), max(excess_hold_low, excess_hold_high))
+let overstress_mv = overstress * 1e3
 print settle_high_mv settle_low_mv
 print settle_err_mv leak_low_pa leak_high_pa
+print overstress_mv
 .endc
 .end

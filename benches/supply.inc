@@ -1,12 +1,9 @@
-Vitsar supply steps: mean code of eight inputs 1/8 LSB apart, quiet and under a step train
+* Vitsar supply steps: stimulus for benches/supply.py, which sets amplitude and delay
 
 * The train's 125 ns period divides the 250 ns half cycle, so every clock edge
 * meets it at the same phase. It is run at four delays, so that its edges fall on
 * the sampling and strobe edges, within the comparator's decision, and between.
-.param amplitude=0 delay=0
 .param lsb={vref/512} step={lsb/8} base={(664.5+1/16-511)*lsb}
-
-.include benches/converter.inc
 
 * 30 MV STEPS, 1 NS EDGES, 8 MHZ
 Vtrain vtrain 0 PULSE(0 {amplitude} {delay} 1n 1n 61.5n 125n)
@@ -33,40 +30,3 @@ Vinn vinns 0 PWL(0 {0.5-0.5*(base)}
 + 57.5u {0.5-0.5*(base+4*step)} 57.6u {0.5-0.5*(base+5*step)}
 + 67.5u {0.5-0.5*(base+5*step)} 67.6u {0.5-0.5*(base+6*step)}
 + 77.5u {0.5-0.5*(base+6*step)} 77.6u {0.5-0.5*(base+7*step)})
-
-.control
-save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-set wr_singlescale
-set wr_vecnames
-alterparam amplitude=0
-alterparam delay=0
-reset
-tran 50n 90.2u
-linearize valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-wrdata supply_quiet.txt valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-alterparam amplitude=0.03
-alterparam delay=0
-reset
-tran 50n 90.2u
-linearize valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-wrdata supply_0ns.txt valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-alterparam amplitude=0.03
-alterparam delay=2n
-reset
-tran 50n 90.2u
-linearize valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-wrdata supply_2ns.txt valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-alterparam amplitude=0.03
-alterparam delay=20n
-reset
-tran 50n 90.2u
-linearize valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-wrdata supply_20ns.txt valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-alterparam amplitude=0.03
-alterparam delay=45n
-reset
-tran 50n 90.2u
-linearize valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-wrdata supply_45ns.txt valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-.endc
-.end
