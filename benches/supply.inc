@@ -3,7 +3,7 @@
 * The train's 125 ns period divides the 250 ns half cycle, so every clock edge
 * meets it at the same phase. It is run at four delays, so that its edges fall on
 * the sampling and strobe edges, within the comparator's decision, and between.
-.param lsb={vref/512} step={lsb/8} base={(664.5+1/16-511)*lsb}
+.param lsb={vref/512} step={lsb/8} base={(664.5+1/16-511.5)*lsb}
 
 * 30 MV STEPS, 1 NS EDGES, 8 MHZ
 Vtrain vtrain 0 PULSE(0 {amplitude} {delay} 1n 1n 61.5n 125n)
@@ -13,7 +13,8 @@ Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 249n 500n)
 Ven en 0 PWL(0 0 0.6u 0 0.601u {vdd})
 
 * INPUT
-* Input k (k = 0 to 7) is base + k step. The first conversion is not read.
+* Input k (k = 0 to 7) is base + k step, so the eight inputs straddle the
+* threshold between codes 664 and 665. The first conversion is not read.
 Vinp vinps 0 PWL(0 {0.5+0.5*(base)}
 + 17.5u {0.5+0.5*(base+0*step)} 17.6u {0.5+0.5*(base+1*step)}
 + 27.5u {0.5+0.5*(base+1*step)} 27.6u {0.5+0.5*(base+2*step)}

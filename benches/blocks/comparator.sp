@@ -63,8 +63,8 @@ ckload_n kcmp_n 0 10f
 
 .control
 save vdd vdd_src vsup#branch vstb#branch strobe inp inn cmp_p cmp_n kp kn kcmp_p kcmp_n
-+ xdut.tail xdut.drain_p xdut.drain_n xdut.out_p xdut.out_n xdut.win_p xdut.win_n
-+ xdut.mid_p xdut.mid_n
++ xdut.drain_p xdut.tail xdut.drain_n xdut.evaluate xdut.out_p xdut.out_n xdut.release
++ xdut.win_p xdut.win_n xdut.strobe_b xdut.evaluate_b
 tran 1n 13u
 
 let vh = mean(vdd)/2
@@ -139,21 +139,27 @@ let energy_supply = e_supply/24
 let energy_strobe = q_strobe*mean(vdd)/24
 
 * DEVICE VOLTAGES
-* every distinct terminal pair of every MOS in the cell, against the local VDD
+* every distinct terminal pair of every MOS in the cell, against the local VDD, from
+* just before the first strobe, because the operating point may leave the output latch
+* at mid-rail and its first resolution is not a normal decision
 let zref = 0*vdd
-set first = ( inp inp xdut.drain_p inn inn xdut.drain_n strobe strobe xdut.tail xdut.out_n
-+ xdut.drain_p xdut.drain_p xdut.drain_n xdut.drain_n vdd vdd strobe strobe strobe strobe vdd
-+ strobe vdd xdut.out_p xdut.out_p xdut.win_p vdd xdut.out_n xdut.out_n xdut.win_n vdd cmp_n
-+ cmp_n cmp_n cmp_p xdut.mid_n vdd cmp_p cmp_n cmp_p xdut.mid_p vdd cmp_n cmp_p )
+let window = time gt 450e-9
+set first = ( inp inp xdut.drain_p inn inn xdut.drain_n xdut.evaluate xdut.evaluate xdut.tail
++ xdut.out_n xdut.drain_p xdut.drain_p xdut.drain_n xdut.drain_n vdd vdd vdd xdut.out_p
++ xdut.out_n xdut.drain_p vdd xdut.drain_n vdd xdut.out_p xdut.out_p xdut.win_p vdd xdut.out_n
++ xdut.out_n xdut.win_n vdd cmp_n cmp_n cmp_p cmp_p cmp_n cmp_p cmp_n strobe strobe
++ xdut.strobe_b strobe vdd xdut.evaluate vdd xdut.evaluate xdut.evaluate_b vdd xdut.evaluate_b
++ xdut.release )
 set second = ( xdut.drain_p xdut.tail xdut.tail xdut.drain_n xdut.tail xdut.tail xdut.tail zref
-+ zref xdut.out_p xdut.out_n xdut.out_p xdut.out_p xdut.out_n xdut.out_n xdut.out_p vdd
-+ xdut.out_p xdut.out_n xdut.drain_p xdut.drain_p xdut.drain_n xdut.drain_n xdut.win_p zref
-+ zref xdut.win_p xdut.win_n zref zref xdut.win_n xdut.win_p zref cmp_p zref xdut.win_p
-+ xdut.mid_n xdut.mid_n xdut.mid_n xdut.win_n xdut.win_n xdut.mid_p xdut.mid_p xdut.mid_p )
++ zref xdut.out_p xdut.out_n xdut.out_p xdut.out_p xdut.out_n xdut.out_n xdut.out_p
++ xdut.release xdut.release xdut.release xdut.release xdut.drain_p xdut.release xdut.drain_n
++ xdut.win_p zref zref xdut.win_p xdut.win_n zref zref xdut.win_n xdut.win_p zref xdut.win_n
++ zref cmp_p vdd vdd xdut.strobe_b zref zref vdd xdut.strobe_b xdut.strobe_b xdut.evaluate
++ xdut.evaluate_b zref xdut.evaluate_b xdut.release zref )
 let worst_stress = -10
 let i = 1
-while i le 44
-  let stress = vecmax(abs(v($first[$&i]) - v($second[$&i])) - vdd)
+while i le 50
+  let stress = vecmax((abs(v($first[$&i]) - v($second[$&i])) - vdd)*window - 10*(1 - window))
   if stress gt worst_stress
     let worst_stress = stress
     set worst_pair = "$first[$&i] $second[$&i]"

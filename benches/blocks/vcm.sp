@@ -20,8 +20,8 @@ Ven en 0 pwl(0 0 1u 0 1.0001u {vdd} 46u {vdd} 46.0001u 0)
 
 * DEVICE UNDER TEST WITH BOTH CDAC SIDES ON X
 Xdut vref en vcm xp xn vdd 0 vitsar_vcm
-Xcdac_p xp 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
-Xcdac_n xn 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
+Xcdac_p xp 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
+Xcdac_n xn 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
 
 * CYCLE 19 KICK
 * From 30 us X is held 0.45 V above and 0.4 V below midscale, so the pair also
