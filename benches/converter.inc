@@ -6,6 +6,12 @@
 .include spice/vitsar_sampler.spice
 .include spice/vitsar_analog.spice
 
+* SOLVER
+* Every node gets 1 TOhm to ground. Without it the operating point fails at
+* the slow corner and each factorisation of the transient takes fifty times
+* longer. It adds about 1 pA a node, also to the supply currents.
+.options rshunt=1e12
+
 * SUPPLY AND REFERENCE
 Vsupply vdds vtrain {vdd}
 Rsupply vdds vdd 1

@@ -34,12 +34,26 @@ Bootstrapped switch and its driver
 Bottom-plate switch
 -------------------
 
-- No width of the NMOS and PMOS stacks gated at the rails both settles X to
+- No width of NMOS and PMOS stacks gated at the rails both settles X to
   0.25 mV in 1.5 us at slow and leaks under 17 pA at fast with X at 0.1 V.
-  The best stacks give about 0.6 uS of conductance at slow per pA of
-  leakage at fast, where about 1.2 is needed. We kept the size that
-  settles (1.4 um NMOS, 0.12 mV at slow, 65 pA at fast) and let the droop
-  row judge the sum. A gate boosted above VCM is the next candidate.
+  Every NMOS size leaks at least 2.2 pA at fast per uS it conducts near VCM
+  at slow, because it has only Vgs = -X of reverse drive when X is low,
+  and a PMOS with its well at VDD conducts only about 2 uS per um near VCM
+  at slow because of body effect. The first cut (1.4 um NMOS stack, 1.0 um
+  PMOS stack) settled to 0.12 mV but leaked 65 pA, and the droop bench gave
+  0.33 to 0.46 mV over ten samples. The PMOS is now the main path, with its
+  well switched to VCM in track and to VDD in hold (16 uS per um at slow),
+  and the NMOS stack is cut to 0.3 um. The droop samples fell to 0.23 to
+  0.34 mV, still over the limit.
+- A PMOS next to a low X leaks about 13 pA per um at fast, whatever its
+  length, from junction and gate-induced drain leakage at 1.2 V of reverse
+  bias. That sets a floor near 27 pA for this topology, so its width is
+  held to 1.5 um.
+- Narrow, long NMOS devices leak far more per um (0.15/0.5 um leaks about
+  1.3 nA per um) through the inverse narrow-width effect, so they are not
+  used here.
+- Mismatch adds up to 0.15 mV to the nominal droop of 0.19 mV, through the
+  threshold spread of the subthreshold leakers. Not fixed yet.
 
 CDAC driver
 -----------
@@ -66,6 +80,29 @@ CDAC driver
   because long sg13_lv devices have the lower threshold. It is two
   minimum-size devices in series.
 
+Comparator
+----------
+
+- The drains went 0.4 to 0.5 V above VDD at the strobe rise. When the tail
+  collapsed in about 50 ps, the long input pair drew its channel charge
+  partly from the drain nodes faster than the reset PMOS could supply it.
+  The tail is now driven from a slow internal line and the resets release
+  about 0.3 ns later.
+- At reset, the rising output coupled the other one to VDD + 0.1 V through
+  the latch PMOS gate-drain capacitance. An equalizer PMOS between the
+  outputs removes it.
+- A NOR output latch left its stacked PMOS node floating when the same
+  decision repeated, and the node was kicked to VDD + 0.13 V. The latch is
+  now ratioed set NMOS with cross-coupled keepers.
+- A long NMOS in the delay inverter coupled its output 0.5 V below VSS
+  through its gate capacitance. It is a normal inverter loaded by a MOS
+  capacitor.
+- The strobe buffer output rose 103 mV over VDD at slow from the 100 ps
+  strobe edge. MOS capacitors on strobe_b, release and evaluate damp it.
+- In the block bench, 0.5 LSB decisions flipped numerically with 1 ns steps
+  and the default trtol under gear. The bench sets trtol to 1, checked
+  against a run with a 0.1 ns maximum step.
+
 VCM divider
 -----------
 
@@ -87,3 +124,21 @@ Converter runs
   points read one code off (188 for 187, 335 for 336), so the converter
   benches keep reltol 1e-4. The block benches keep gear, and the droop
   bench tightens reltol to 1e-5.
+- At the slow corner the whole-converter ramp ran for over 25 minutes. The
+  operating point failed through gmin and source stepping, ngspice fell back
+  to a transient operating point, and the transient then spent 8 ms on each
+  matrix factorisation against 0.3 ms at tt, from the tiny pivots of cold,
+  off devices. One TOhm from every node to ground (rshunt) lets dynamic gmin
+  stepping converge and cut an 8 us run from 57 s to 7 s. It adds about
+  1 pA a node, which the sleep-current figure carries as a small
+  overestimate.
+- The ramp at the slow corner read up to 4 codes off (191 for 187), with
+  the codes pulled towards midscale. At the sampling edge of that point XP
+  was still 5.0 mV below VCM and XN 2.0 mV above it. X must settle twice
+  per conversion: from the last code to the midscale pattern at cycle 19,
+  and again from midscale to the new input when track rises at cycle 0,
+  which leaves it only the 1.0 us of track. The bottom-plate switch was
+  sized for 1.5 us, and VCM itself still rose by about 4 mV/us there,
+  because the divider settles slowly with the wcs resistors. Not fixed
+  yet: the switch cannot gain conductance without more leakage, so this
+  waits for the gate boost (R10).

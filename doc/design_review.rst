@@ -105,9 +105,11 @@ corners unless the row says otherwise.
      - The bottom-plate switch has 0.58 V of gate drive at slow yet may
        leak only the droop budget at fast and 85 C.
      - serious
-     - Stacked NMOS (1.4 um) in parallel with stacked PMOS (1.0 um). It
-       settles at slow but leaks about 65 pA at fast with X at 0.1 V,
-       over its 17 pA share; the droop row judges the sum.
+     - A 1.5 um PMOS, its well switched to VCM in track and to VDD in
+       hold, in parallel with a 0.3 um stacked NMOS. Open: at slow it
+       leaves 1.7 mV after the 1 us of track that X has after the plates
+       take the input, against 0.25 mV, and the droop samples at fast are
+       0.23 to 0.34 mV. The gate boost is the next step.
      - ``bottom_switch`` bench (``settle_err_mv`` goal at 0.25 mV,
        ``leak_low_pa``); ``droop`` bench; ``ramp`` at the slow corner.
    * - S1

@@ -22,7 +22,13 @@ venable enable 0 pwl(0 {vdd} 35u {vdd} 35.0001u 0 45u 0 45.0001u {vdd})
 
 * SAMPLER, ONE SIDE
 xdriver sample track on onb tk tkb vdd vss vitsar_switch_driver
-xbottom xt vcm on onb vdd vss vitsar_bottom_switch
+* X is held at VCM by a plain resistor here. The bench steps the plates by a
+* full 1.05 V at track start, which the converter never does (its plates start
+* from the midscale pattern), and the bottom-plate switch has its own bench.
+* A bottom-plate switch with its X on VCM still loads the driver.
+rhold xt vcm 2k
+xload xload vcm on onb vdd vss vitsar_bottom_switch
+rload xload vcm 1
 xboot vin tk tkb enable pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld vdd vss vitsar_bootstrap
 
 * CDAC PLATES, ONE CAP_CMIM EACH WITH THE PLATE'S AREA
@@ -43,8 +49,8 @@ rtop xt vcm 3k
 .save v(pl8) v(pl9) v(pld) v(sample) v(tk) v(tkb) v(track) v(vcm) v(vdd) v(vin) v(vin_src) v(vss)
 .save v(xboot.bottom) v(xboot.cascode) v(xboot.early_mid) v(xboot.enable_b) v(xboot.enable_late)
 .save v(xboot.g) v(xboot.hold_early) v(xboot.hold_late) v(xboot.late_enable_mid) v(xboot.late_mid)
-.save v(xboot.m6_gate) v(xboot.pulldown_mid) v(xboot.pullup_mid) v(xboot.y) v(xbottom.mid_n)
-.save v(xbottom.mid_p) v(xdriver.sample_b) v(xdriver.track_b) v(xt)
+.save v(xboot.m6_gate) v(xboot.pulldown_mid) v(xboot.pullup_mid) v(xboot.y)
+.save v(xdriver.sample_b) v(xdriver.track_b) v(xt)
 
 .control
 tran 0.2n 49u
@@ -85,9 +91,7 @@ set pairs = ( )
 set pairs = ( $pairs v(sample,vss) v(sample,xdriver.sample_b) v(xdriver.sample_b,vss) v(sample,vdd) v(xdriver.sample_b,vdd) v(xdriver.sample_b,on) )
 set pairs = ( $pairs v(on,vss) v(on,vdd) v(on,onb) v(onb,vss) v(onb,vdd) v(track,vss) )
 set pairs = ( $pairs v(track,xdriver.track_b) v(xdriver.track_b,vss) v(track,vdd) v(xdriver.track_b,vdd) v(xdriver.track_b,tk) v(tk,vss) )
-set pairs = ( $pairs v(tk,vdd) v(tk,tkb) v(tkb,vss) v(tkb,vdd) v(on,xbottom.mid_n) v(on,xt) )
-set pairs = ( $pairs v(xt,xbottom.mid_n) v(on,vcm) v(xbottom.mid_n,vcm) v(onb,xbottom.mid_p) v(onb,xt) v(xt,xbottom.mid_p) )
-set pairs = ( $pairs v(onb,vcm) v(xbottom.mid_p,vcm) v(xboot.g,pl9) v(xboot.g,vin) v(vin,pl9) v(xboot.g,pl8) )
+set pairs = ( $pairs v(tk,vdd) v(tk,tkb) v(tkb,vss) v(tkb,vdd) v(xboot.g,pl9) v(xboot.g,vin) v(vin,pl9) v(xboot.g,pl8) )
 set pairs = ( $pairs v(vin,pl8) v(xboot.g,pl7) v(vin,pl7) v(xboot.g,pl6) v(vin,pl6) v(xboot.g,pl5) )
 set pairs = ( $pairs v(vin,pl5) v(xboot.g,pl4) v(vin,pl4) v(xboot.g,pl3) v(vin,pl3) v(xboot.g,pl2) )
 set pairs = ( $pairs v(vin,pl2) v(xboot.g,pl1) v(vin,pl1) v(xboot.g,pl0) v(vin,pl0) v(xboot.g,pld) )

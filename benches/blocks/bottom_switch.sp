@@ -1,4 +1,4 @@
-bottom-plate switch: settling of X at the end of cycle 19, off leakage and device voltages
+bottom-plate switch: settling of X over the 1 us of track, off leakage and device voltages
 
 * tighter than the converter runs, for edge peaks
 .options method=gear reltol=1e-4
@@ -16,6 +16,8 @@ vtrack track 0 0
 vsample_off sample_off 0 0
 
 * SETTLING FROM 0.45 V ABOVE AND BELOW VCM
+* X jumps by up to 0.45 V when the plates take the input at cycle 0 and must
+* be back at VCM when sample falls 1 us later.
 xdriver_high sample track on_high onb_high tk_high tkb_high vdd vss vitsar_switch_driver
 xswitch_high x_high vcm on_high onb_high vdd vss vitsar_bottom_switch
 c_array_high x_high 0 3.7p
@@ -60,9 +62,9 @@ b_excess_rail1 excess_rail1 0 v = worst(v(x_rail_high), v(on_off), v(onb_off), v
 
 .control
 tran 1n 2u
-meas tran x_high_end find v(x_high) at=1600n
-meas tran x_low_end find v(x_low) at=1600n
-meas tran vcm_end find v(vcm) at=1600n
+meas tran x_high_end find v(x_high) at=1100n
+meas tran x_low_end find v(x_low) at=1100n
+meas tran vcm_end find v(vcm) at=1100n
 let err_high = abs(x_high_end - vcm_end)
 let err_low = abs(x_low_end - vcm_end)
 let settle = err_high
