@@ -36,17 +36,17 @@ T {1.5u: with MNE in series the fall settles faster than the rise} 1060 40 0 0 0
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=PLATE}
-C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=low}
+C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} 1520 30 0 1 {name=l15 lab=u}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=VSS}
-T {0.15u: strong sleep hold, on only once the plate is below the MNL threshold, so a high plate never sees it} 1560 40 0 0 0.2 0.2 {}
+T {0.15u: sleep pull-down, speed not needed} 1560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNS2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 220 0 1 {name=l17 lab=u}
-C {lab_pin.sym} -20 250 0 0 {name=l18 lab=low}
+C {lab_pin.sym} -20 250 0 0 {name=l18 lab=enb}
 C {lab_pin.sym} 20 280 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 250 0 1 {name=l20 lab=VSS}
-T {0.15u: second in series keeps the released leakage low. Gate on low too, because a fast gate here kicks the LSB plate through MNS at wake} 60 290 0 0 0.2 0.2 {}
+T {0.15u: second in series keeps the released leakage low} 60 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 250 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 520 220 0 1 {name=l21 lab=VDD}
@@ -223,82 +223,3 @@ C {sg13g2_pr/cap_cpara.sym} 0 2250 0 0 {name=CWU model=cparasitic C=1f spicepref
 C {lab_pin.sym} 0 2220 0 1 {name=l115 lab=u}
 C {lab_pin.sym} 0 2280 0 1 {name=l116 lab=VSS}
 T {estimated wire load of an inner net, about 10 um} 60 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2250 0 0 {name=MNW l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 520 2220 0 1 {name=l200 lab=PLATE}
-C {lab_pin.sym} 480 2250 0 0 {name=l201 lab=ramp}
-C {lab_pin.sym} 520 2280 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} 520 2250 0 1 {name=l203 lab=VSS}
-T {0.15u/10u: weak sleep pull-down, about 2 uA at every corner, so the MSB plate falls in about 0.5 us and the X clamps keep up} 560 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2250 0 0 {name=MPRR l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1020 2220 0 1 {name=l204 lab=VDD}
-C {lab_pin.sym} 980 2250 0 0 {name=l205 lab=VSS}
-C {lab_pin.sym} 1020 2280 0 1 {name=l206 lab=rmid}
-C {lab_pin.sym} 1020 2250 0 1 {name=l207 lab=VDD}
-T {0.15u/10u, gate at VSS: resistor that slows the rise of ramp, no switching charge of its own} 1060 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2250 0 0 {name=MPRS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1520 2220 0 1 {name=l208 lab=rmid}
-C {lab_pin.sym} 1480 2250 0 0 {name=l209 lab=enable}
-C {lab_pin.sym} 1520 2280 0 1 {name=l210 lab=ramp}
-C {lab_pin.sym} 1520 2250 0 1 {name=l211 lab=VDD}
-T {0.15u: ramp switch, small gate} 1560 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=MNRS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 20 2470 0 1 {name=l212 lab=ramp}
-C {lab_pin.sym} -20 2500 0 0 {name=l213 lab=enable}
-C {lab_pin.sym} 20 2530 0 1 {name=l214 lab=nmid}
-C {lab_pin.sym} 20 2500 0 1 {name=l215 lab=VSS}
-T {0.15u: ramp reset switch, small gate} 60 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2500 0 0 {name=MNRR l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 520 2470 0 1 {name=l216 lab=nmid}
-C {lab_pin.sym} 480 2500 0 0 {name=l217 lab=VDD}
-C {lab_pin.sym} 520 2530 0 1 {name=l218 lab=VSS}
-C {lab_pin.sym} 520 2500 0 1 {name=l219 lab=VSS}
-T {0.15u/40u, gate at VDD: slow fall of ramp and low at wake, so MNW and MNS hand their channel charge to VSS and not to a floating LSB plate} 560 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2500 0 0 {name=MPLR l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1020 2470 0 1 {name=l220 lab=VDD}
-C {lab_pin.sym} 980 2500 0 0 {name=l221 lab=VSS}
-C {lab_pin.sym} 1020 2530 0 1 {name=l222 lab=lmid}
-C {lab_pin.sym} 1020 2500 0 1 {name=l223 lab=VDD}
-T {0.15u/10u, gate at VSS: weak pull-up of low, which sets the MNL threshold} 1060 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2500 0 0 {name=MPLS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1520 2470 0 1 {name=l224 lab=lmid}
-C {lab_pin.sym} 1480 2500 0 0 {name=l225 lab=enable}
-C {lab_pin.sym} 1520 2530 0 1 {name=l226 lab=low}
-C {lab_pin.sym} 1520 2500 0 1 {name=l227 lab=VDD}
-T {0.15u: low pull-up switch, small gate} 1560 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2750 0 0 {name=MNL l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 20 2720 0 1 {name=l228 lab=low}
-C {lab_pin.sym} -20 2750 0 0 {name=l229 lab=PLATE}
-C {lab_pin.sym} 20 2780 0 1 {name=l230 lab=VSS}
-C {lab_pin.sym} 20 2750 0 1 {name=l231 lab=VSS}
-T {0.15u/1u: plate sense, low goes high once the plate is below about 0.27 to 0.47 V (fast to slow). Long for a low threshold} 60 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2750 0 0 {name=MNL2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 520 2720 0 1 {name=l232 lab=low}
-C {lab_pin.sym} 480 2750 0 0 {name=l233 lab=enable}
-C {lab_pin.sym} 520 2780 0 1 {name=l234 lab=nmid}
-C {lab_pin.sym} 520 2750 0 1 {name=l235 lab=VSS}
-T {0.15u: holds low at VSS while awake, through MNRR} 560 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2750 0 0 {name=CRAMP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 2720 0 1 {name=l236 lab=ramp}
-C {lab_pin.sym} 1000 2780 0 1 {name=l237 lab=VSS}
-T {about 38 fF: with MPRR and MNRR, ramp edges of about 0.1 us} 1060 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 2750 0 0 {name=CLOW model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 2720 0 1 {name=l238 lab=low}
-C {lab_pin.sym} 1500 2780 0 1 {name=l239 lab=VSS}
-T {about 24 fF: low must not dip when MNL2 opens onto nmid at wake} 1560 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3000 0 0 {name=CWLOW model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 2970 0 1 {name=l240 lab=low}
-C {lab_pin.sym} 0 3030 0 1 {name=l241 lab=VSS}
-T {estimated wire load of an inner net, about 10 um} 60 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 3000 0 0 {name=CWRAMP model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 2970 0 1 {name=l242 lab=ramp}
-C {lab_pin.sym} 500 3030 0 1 {name=l243 lab=VSS}
-T {estimated wire load of an inner net, about 10 um} 560 3040 0 0 0.2 0.2 {}

@@ -35,35 +35,35 @@ T {1u/0.5u: a few kOhm against 1 MOhm. Gate at VDD is above its VREF source, so 
 C {sg13g2_pr/rhigh.sym} 1500 0 0 0 {name=R1 w=0.5e-6 l=42.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 1 {name=l13 lab=top}
 C {lab_pin.sym} 1500 30 0 1 {name=l14 lab=r1}
-T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF. Halved so VCM recovers within 30 mV before the second conversion after wake} 1560 40 0 0 0.2 0.2 {}
+T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF, so VCM settles in about 9 us after enable} 1560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 250 0 0 {name=R2 w=0.5e-6 l=42.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 220 0 1 {name=l15 lab=r1}
 C {lab_pin.sym} 0 280 0 1 {name=l16 lab=r2}
-T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF. Halved so VCM recovers within 30 mV before the second conversion after wake} 60 290 0 0 0.2 0.2 {}
+T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF, so VCM settles in about 9 us after enable} 60 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 500 250 0 0 {name=R3 w=0.5e-6 l=42.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 220 0 1 {name=l17 lab=r2}
 C {lab_pin.sym} 500 280 0 1 {name=l18 lab=r3}
-T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF. Halved so VCM recovers within 30 mV before the second conversion after wake} 560 290 0 0 0.2 0.2 {}
+T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF, so VCM settles in about 9 us after enable} 560 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 250 0 0 {name=R4 w=0.5e-6 l=42.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 220 0 1 {name=l19 lab=r3}
 C {lab_pin.sym} 1000 280 0 1 {name=l20 lab=VCM}
-T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF. Halved so VCM recovers within 30 mV before the second conversion after wake} 1060 290 0 0 0.2 0.2 {}
+T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF, so VCM settles in about 9 us after enable} 1060 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 250 0 0 {name=R5 w=0.5e-6 l=42.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 220 0 1 {name=l21 lab=VCM}
 C {lab_pin.sym} 1500 280 0 1 {name=l22 lab=r5}
-T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF. Halved so VCM recovers within 30 mV before the second conversion after wake} 1560 290 0 0 0.2 0.2 {}
+T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF, so VCM settles in about 9 us after enable} 1560 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=R6 w=0.5e-6 l=42.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 1 {name=l23 lab=r5}
 C {lab_pin.sym} 0 530 0 1 {name=l24 lab=r6}
-T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF. Halved so VCM recovers within 30 mV before the second conversion after wake} 60 540 0 0 0.2 0.2 {}
+T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF, so VCM settles in about 9 us after enable} 60 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 500 500 0 0 {name=R7 w=0.5e-6 l=42.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 470 0 1 {name=l25 lab=r6}
 C {lab_pin.sym} 500 530 0 1 {name=l26 lab=r7}
-T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF. Halved so VCM recovers within 30 mV before the second conversion after wake} 560 540 0 0 0.2 0.2 {}
+T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF, so VCM settles in about 9 us after enable} 560 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 500 0 0 {name=R8 w=0.5e-6 l=42.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 470 0 1 {name=l27 lab=r7}
 C {lab_pin.sym} 1000 530 0 1 {name=l28 lab=VSS}
-T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF. Halved so VCM recovers within 30 mV before the second conversion after wake} 1060 540 0 0 0.2 0.2 {}
+T {rhigh 0.5u wide, about 125 kOhm each, 1 MOhm in all: 1 uA from VREF, so VCM settles in about 9 us after enable} 1060 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=CD1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 470 0 1 {name=l29 lab=VCM}
 C {lab_pin.sym} 1500 530 0 1 {name=l30 lab=VSS}
@@ -72,13 +72,13 @@ C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=CD2 model=cap_cmim w=40u l=40u m=1 sp
 C {lab_pin.sym} 0 720 0 1 {name=l31 lab=VCM}
 C {lab_pin.sym} 0 780 0 1 {name=l32 lab=VSS}
 T {40.0u square, about 2.40 pF: VCM decoupling against the kick of X at cycle 19} 60 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=MNC l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=MNC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 520 720 0 1 {name=l33 lab=VCM}
 C {lab_pin.sym} 480 750 0 0 {name=l34 lab=enb}
 C {lab_pin.sym} 520 780 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 520 750 0 1 {name=l36 lab=VSS}
-T {0.15u/20u: weak on purpose. With the lower half of the divider VCM decays over a few us, so the plates are down before VCM reaches VSS and no X node is pushed below VSS} 560 790 0 0 0.2 0.2 {}
+T {0.5u/0.5u: holds VCM, and through the X clamps XP and XN, at VSS in sleep} 560 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=MNX1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1020 720 0 1 {name=l37 lab=XP}

@@ -45,9 +45,8 @@ Vhold_hi pl_hi 0 0.95
 .control
 save v(d) v(db) v(de) v(en) v(p9) v(pn) v(vdd) v(vref) v(vdd_src) v(vref_src)
 + v(xdut.enb) v(xdut.ens) v(xdut.gp) v(xdut.r) v(xdut.s1) v(xdut.s2) v(xdut.u) v(xdut.x) v(xdut.xb)
-+ v(xdut.low) v(xdut.ramp) v(xdut.rmid) v(xdut.nmid) v(xdut.lmid)
 + i(Vsupply) i(Vreference) i(Vhold_lo) i(Vhold_mid) i(Vhold_hi)
-tran 0.05n 3000n 0 0.5n
+tran 0.05n 2100n 0 0.5n
 
 * SETTLING TO 0.2 MV
 meas tran final_rise find v(p9) at=399n
@@ -81,9 +80,9 @@ echo "energy_rise_pj = $&energy_rise_pj"
 echo "energy_fall_pj = $&energy_fall_pj"
 
 * RELEASED PLATE LEAKAGE
-meas tran leak_lo find i(Vhold_lo) at=2990n
-meas tran leak_mid find i(Vhold_mid) at=2990n
-meas tran leak_hi find i(Vhold_hi) at=2990n
+meas tran leak_lo find i(Vhold_lo) at=2090n
+meas tran leak_mid find i(Vhold_mid) at=2090n
+meas tran leak_hi find i(Vhold_hi) at=2090n
 let leak = abs(leak_lo)
 let leak = (leak + abs(leak_mid) + abs(leak - abs(leak_mid)))/2
 let leak = (leak + abs(leak_hi) + abs(leak - abs(leak_hi)))/2
@@ -91,11 +90,7 @@ let released_leak_pa = leak*1e12
 echo "released_leak_pa = $&released_leak_pa"
 
 * SLEEP FORCES VSS
-* The plate falls through the weak path and is then held by the strong one.
-meas tran sleep_peak max v(p9) from=2900n to=3000n
-meas tran sleep_reached when v(p9)=10m fall=last from=1800n to=3000n
-let sleep_fall_ns = (sleep_reached - 1800.05n)*1e9
-echo "sleep_fall_ns = $&sleep_fall_ns"
+meas tran sleep_peak max v(p9) from=2000n to=2100n
 let plate_sleep_mv = 1000*sleep_peak
 echo "plate_sleep_mv = $&plate_sleep_mv"
 meas tran release_drift pp v(p9) from=1010n to=1095n
@@ -105,14 +100,9 @@ echo "release_drift_mv = $&release_drift_mv"
 * OVERSTRESS, EVERY DEVICE OF THE DUT
 let worst = -10
 foreach pair v(xdut.gp)-v(vref) v(xdut.gp)-v(p9) v(p9)-v(vref) v(de)-v(xdut.r) v(de)-v(p9)
-+ v(p9)-v(xdut.r) v(db) v(db)-v(xdut.r) v(xdut.r) v(p9)-v(xdut.u)
-+ v(xdut.u) v(xdut.enb) v(d)-v(vdd) v(d)-v(db) v(db)-v(vdd) v(d) v(en)-v(vdd)
++ v(p9)-v(xdut.r) v(db) v(db)-v(xdut.r) v(xdut.r) v(xdut.enb)-v(xdut.u) v(xdut.enb)-v(p9)
++ v(p9)-v(xdut.u) v(xdut.enb) v(xdut.u) v(d)-v(vdd) v(d)-v(db) v(db)-v(vdd) v(d) v(en)-v(vdd)
 + v(en)-v(xdut.enb) v(xdut.enb)-v(vdd) v(en) v(xdut.enb)-v(xdut.ens) v(xdut.ens)-v(vdd)
-+ v(xdut.low)-v(xdut.u) v(xdut.low)-v(p9) v(xdut.low) v(xdut.ramp)-v(p9) v(xdut.ramp) v(p9)
-+ v(xdut.rmid) v(xdut.rmid)-v(vdd) v(en)-v(xdut.ramp) v(en)-v(xdut.rmid) v(xdut.ramp)-v(xdut.rmid)
-+ v(en)-v(xdut.nmid) v(xdut.ramp)-v(xdut.nmid) v(vdd)-v(xdut.nmid) v(xdut.nmid)
-+ v(xdut.lmid) v(xdut.lmid)-v(vdd) v(en)-v(xdut.low) v(en)-v(xdut.lmid) v(xdut.low)-v(xdut.lmid)
-+ v(p9)-v(xdut.low) v(xdut.low)-v(xdut.nmid)
 + v(xdut.ens) v(de)-v(vdd) v(de)-v(xdut.xb) v(xdut.xb)-v(vdd) v(xdut.ens)-v(xdut.xb)
 + v(de)-v(xdut.s2) v(xdut.xb)-v(xdut.s2) v(xdut.ens)-v(xdut.s2) v(xdut.s2) v(xdut.xb)-v(xdut.x)
 + v(xdut.x)-v(vdd) v(xdut.xb) v(xdut.x) v(d)-v(xdut.gp) v(xdut.gp)-v(vdd) v(xdut.x)-v(xdut.gp)
