@@ -7,7 +7,7 @@ CELLS := vitsar_bootstrap vitsar_bottom_switch vitsar_switch_driver \
          vitsar_dac_driver vitsar_comparator vitsar_vcm
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl sim test clean
+.PHONY: all netlists rtl sim test blocks clean
 
 all: netlists rtl
 
@@ -42,6 +42,12 @@ test: all
 	signoff run signoff/vitsar.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# block benches at the three corners, outside CI
+BLOCK_BENCHES := bootstrap bottom_switch dac_driver vcm comparator comparator_leak
+blocks: all
+	@for bench in $(BLOCK_BENCHES); do for corner in tt slow fast; do \
+	  signoff sim signoff/vitsar.toml $$bench --corner $$corner || exit 1; done; done
 
 clean:
 	rm -rf build

@@ -10,12 +10,12 @@ HIERARCHY = ["spice/vitsar_sampler.spice", "spice/vitsar_analog.spice"]
 OUTPUTS = ["valid"] + [f"dout{bit}" for bit in range(9, -1, -1)]
 
 # STIMULUS
-# Conversion k samples at 3.5 us + 10 us k. Inputs change 6 us before a track.
-EN_FALL = 53.0e-6          # during the track of conversion 5
-EN_RISE = 153.1e-6         # after 100 us asleep
-STOP = 193.0e-6
+# Conversion k samples at 3.5 us + 10 us k. Inputs change 5 us before a track.
+EN_FALL = 33.0e-6          # during the track of conversion 3
+EN_RISE = 133.1e-6         # after 100 us asleep
+STOP = 163.0e-6
 WAKE_INPUT = 0.3           # differential volts, code 665
-BEFORE_SLEEP = [1.0, 0.9, -0.9, 0.9, -0.9, 1.0]
+BEFORE_SLEEP = [1.0, 0.9, -0.9, 1.0]
 
 
 def input_sources():
@@ -92,9 +92,9 @@ def main():
                                  [vectors[name] for name in OUTPUTS[1:]], vdd / 2)
     awake = [code for when, code in readings if when > EN_RISE]
     asleep_first = [code for when, code in readings if when < EN_FALL]
-    if len(awake) != 3 or len(asleep_first) != 4:
+    if len(awake) != 2 or len(asleep_first) != 2:
         raise WaveError(f"{len(asleep_first)} readings before sleep and {len(awake)} after wake,"
-                        " expected 4 and 3")
+                        " expected 2 and 2")
 
     print(f"devices scanned: {len(devices)} in {len(groups)} instances")
     print(f"worst instance: {group}")
@@ -106,8 +106,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (KeyError, OSError, WaveError, netlist.NetlistError) as problem:
-        print(f"enable: {problem}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "enable", (netlist.NetlistError,))

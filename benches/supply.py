@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice  # noqa: E402
 from measure.supply import DELAYS, QUIET, largest_shift, mean_code  # noqa: E402
-from measure.waves import WaveError, read_wrdata  # noqa: E402
+from measure.waves import read_wrdata  # noqa: E402
 
 OUTPUTS = "valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0"
 
@@ -18,7 +18,9 @@ RUNS.update({delay: (0.03, delay.replace("ns", "n")) for delay in DELAYS})
 def deck(header, cells, amplitude, delay):
     lines = [f"Vitsar supply steps, {amplitude * 1000:g} mV train delayed {delay}",
              f".include {header}", f".include {cells}",
-             f".param amplitude={amplitude:g} delay={delay}"]
+             f".param amplitude={amplitude:g} delay={delay}",
+             "* gear: trapezoidal integration stopped on 'timestep too small' under the train",
+             ".options method=gear"]
     lines += spice.converter_fixture()
     with open(os.path.join(spice.ROOT, "benches/supply.inc")) as handle:
         lines += handle.read().splitlines()
@@ -53,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (KeyError, OSError, WaveError) as problem:
-        print(f"supply: {problem}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "supply")

@@ -111,6 +111,38 @@ VCM divider
   one still leaks 0.44 nA with its gate at 0 V. The X clamps now return to
   VCM, where they see at most 0.45 V and leak 0.4 to 8 pA. In sleep X
   still reaches VSS through the VCM clamp.
+- The VCM divider of 2 MOhm took 18 us at tt (26 us at slow) to settle to
+  0.5 mV after enable, with X connected from half a microsecond after
+  enable. The first conversion after enable then sampled with VCM at
+  0.36 V, and its MSB trial pushed XP to -0.30 V with a full-scale input.
+  The sequencer now keeps the plates released and the comparator idle for
+  that conversion, which is not specified and gives no valid, and the
+  divider is 1 MOhm (1 uA from VREF) so that VCM is close to VREF/2 by the
+  second conversion.
+
+Power-down
+----------
+
+- When EN falls during a full-scale track, every CDAC driver forces its
+  plate to VSS while the top plates float, so XP is pushed to -0.17 V and
+  the bottom-plate switch and comparator inputs see VDD + 0.27 V. An
+  ordered power-down was tried: a weak plate pull-down (0.15/10 um) with a
+  plate-sense path that holds low plates firmly, and a long VCM clamp
+  (0.15/20 um), so that the plates fall in about 0.7 us and VCM over a few
+  microseconds. X then stayed above VSS at every corner, but the long gates
+  biased in sleep drew gate-tunnelling current, 161 nA at tt and 1.6 uA at
+  fast against the 50 nA limit, so that version was not taken. On the way,
+  a long device on the VSS side of a stack pumped its isolated node to about
+  3 V, a fast gate edge on the weak pull-down kicked an LSB plate to 1.24 V,
+  and long PMOS gates on enable drove internal nodes to -0.7 V. The
+  remaining candidates are weak paths whose gates are unbiased in sleep.
+- In the same case the hold pull-down of the bootstrapped switch on the side
+  whose input is at 0 V sees 208 to 265 mV over VDD a few nanoseconds after
+  track and enable fall together. Not fixed yet.
+- At dac_enable rising, the CDAC driver pulls its D = 0 plates down at once
+  while its PMOS turns on late through the slow enable chain, and a
+  released LSB plate that was driven low kicks to about -60 mV. Both were
+  seen on the whole analog top and are not fixed yet.
 
 Converter runs
 --------------

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 
 from .waves import WaveError
 
@@ -12,7 +13,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s+(at|from|to)\
 def spiceinit(folder):
     """ngspice start-up file of a run folder: one thread and the kit's compiled models."""
     models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {os.path.join(models, name)}" for name in OSDI]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -76,3 +77,12 @@ def finish(started, timeout):
         text = handle.read()
     check(text, process.returncode, path, log_path)
     return text
+
+
+def bench_main(main, name, errors=()):
+    """Exit with main()'s status, or 1 with a one-line message on a failed run."""
+    try:
+        sys.exit(main())
+    except (KeyError, OSError, WaveError, *errors) as problem:
+        print(f"{name}: {problem}", file=sys.stderr)
+        sys.exit(1)
