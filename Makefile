@@ -1,5 +1,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
@@ -9,7 +11,13 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
 .PHONY: all netlists rtl sim test blocks clean
 
-all: netlists rtl
+all: $(VENV)/installed netlists rtl
+
+# PYTHON PACKAGES
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
 
 # NETLISTS
 netlists: $(NETLISTS) spice/vitsar_cdac.spice
@@ -36,6 +44,7 @@ build/rtl/vitsar_seq.vvp: rtl/vitsar_seq_cosim.sv rtl/vitsar_seq.sv
 # sim converts the eight-point ramp at the typical corner and prints the codes
 sim: all
 	signoff sim signoff/vitsar.toml ramp --corner tt
+	@grep '^codes' build/signoff/vitsar.sim.ramp/spec/ramp/tt/post.log
 
 test: all
 	$(PYTHON) -m pytest -q tests

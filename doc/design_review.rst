@@ -5,9 +5,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and worked from the requirements and the plan alone. They
 worked concrete cases through it and reported only faults they could show.
 A second reading of the plan later added four cases (S1 to S4). Every
-finding below names the test or run that covers it. Runs named as benches
-are entries of ``signoff/vitsar.toml`` and run at the tt, slow and fast
-corners unless the row says otherwise.
+finding below names the test or run that covers it. The whole-converter
+benches (ramp, enable, supply, power, droop) run in CI through
+``signoff run``. The block benches (bootstrap, bottom_switch, dac_driver,
+vcm, comparator, comparator_leak) are entries of ``signoff/vitsar.toml``
+that no row names, so ``signoff run`` leaves them out; ``make blocks`` runs
+them at the tt, slow and fast corners, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +29,7 @@ corners unless the row says otherwise.
      - M4H, a PMOS on M4's gate, forms an inverter with M4, so the node is
        driven to VDD in track and never floats.
      - ``bootstrap`` bench with 0, 1.0 and 1.05 V inputs
-       (``overstress_mv``, ``g_minus_n_mv``, goal at 50 mV); ``enable``
+       (``overstress_mv``, ``g_minus_n_mv``); ``enable``
        bench (overstress row).
    * - R2
      - The plates jump from the last code to the next input while X is
@@ -34,7 +37,8 @@ corners unless the row says otherwise.
      - serious
      - The sequencer sets the midscale trial code and raises sample at
        cycle 19, and releases the drivers half a cycle later, so X moves
-       at most 0.45 V.
+       at most 0.45 V. The first conversion after enable, which samples
+       while VCM still rises, keeps the plates released.
      - ``enable`` bench, conversions alternating between +0.9 and -0.9 of
        full scale (overstress row).
    * - R3
@@ -56,7 +60,9 @@ corners unless the row says otherwise.
        VSS, and each X node is clamped to VCM through two stacked NMOS.
        The divider opens at VREF.
      - ``enable`` bench, 100 us asleep after EN falls during a full-scale
-       track; ``dac_driver`` bench (``plate_sleep_mv``).
+       track (overstress row, still open at power-down, see
+       ``doc/design_notes.rst``); ``dac_driver`` bench
+       (``plate_sleep_mv``).
    * - R5
      - EN falls and the host stops CLK on the same edge; a clocked enable
        never falls and the divider keeps drawing 500 nA.
@@ -110,7 +116,7 @@ corners unless the row says otherwise.
        leaves 1.7 mV after the 1 us of track that X has after the plates
        take the input, against 0.25 mV, and the droop samples at fast are
        0.23 to 0.34 mV. The gate boost is the next step.
-     - ``bottom_switch`` bench (``settle_err_mv`` goal at 0.25 mV,
+     - ``bottom_switch`` bench (``settle_err_mv`` against 0.25 mV,
        ``leak_low_pa``); ``droop`` bench; ``ramp`` at the slow corner.
    * - S1
      - Ramp points on codes 64, 192, ... 960 leave the six low bits all 0,

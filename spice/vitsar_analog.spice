@@ -1,5 +1,3 @@
-* Vitsar analog top: sampler, CDAC, drivers, comparator and VCM divider
-
 .subckt vitsar_analog VINP VINN VREF VDD VSS sample track dac_enable
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe enable compare_p compare_n
 

@@ -1,5 +1,3 @@
-* Vitsar sampler core: both bootstrapped input switches and both bottom-plate switches
-
 .subckt vitsar_sampler VINP VINN XP XN VCM
 + PP9 PP8 PP7 PP6 PP5 PP4 PP3 PP2 PP1 PP0 PPD
 + PN9 PN8 PN7 PN6 PN5 PN4 PN3 PN2 PN1 PN0 PND

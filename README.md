@@ -58,15 +58,17 @@ register and the conversion control.
 ## Setting up and running
 
 The machine needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with
-d_cosim, Icarus Verilog, xschem, GNU make, Python 3.11 and the sign-off
-command `signoff`, which this project needs but does not provide. On a fresh
-machine:
+d_cosim, Icarus Verilog 13, xschem, GNU make, Python 3.11 and the sign-off
+command `signoff`, which this project needs but does not provide. Two
+commands do all the set-up on a fresh machine, including the Python
+packages of `requirements.txt` in `.venv`:
 
 ```
-python3 -m venv .venv && . .venv/bin/activate && pip install -r requirements.txt
 make sim     # converts the 8-point ramp at the typical corner and prints the codes
 make test    # what CI runs: pytest, then signoff run, then signoff/pending
 ```
+
+`make blocks` runs the block benches at the three corners, outside CI.
 
 `signoff run signoff/vitsar.toml` judges every row of the specification over
 the tt, slow and fast corners. Its last line gives the verdict, and only
@@ -75,7 +77,35 @@ stands in `signoff/pending`, which `make test` prints.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists with junction
+areas and estimated wire loads, and the SPICE levels above them), simulated
+in ngspice with the sequencer co-simulated in Icarus. None comes from the
+model or an extracted layout yet. The converter figures were made by
+`signoff run signoff/vitsar.toml`, as `make test` runs it in CI, on a
+clean clone on 2026-12-25; that run took 45 minutes on 8 cores.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| conversion_tt | at most 1 LSB | 0 LSB | tt | met |
+| conversion | at most 1 LSB | 0 / 4 / 0 LSB | tt / slow / fast | missed at slow |
+| overstress | at most 50 mV | 194 / 417 / 193 mV | tt / slow / fast | missed at every corner, at power-down during track |
+| wake | at most 1 LSB | 0 / 2 / 0 LSB | tt / slow / fast | missed at slow |
+| supply_steps | at most 1 LSB | 0 / 0.25 / 0 LSB, worst of four train delays | tt / slow / fast | met |
+| active_power | at most 10 uW | 1.82 uW | tt | met |
+| sleep_current | at most 50 nA | 5.0 nA | tt | met |
+| droop | at most 0.25 mV | 0.24 to 0.34 mV over ten mismatch samples | fast | missed; schematic core, the drawn core does not exist yet |
+| sndr, sfdr, model_agreement | | not built | | the model comes later |
+| logic_bench, reset_unknowns | | not built | | the sequencer's own benches come later |
+| flow_violations, setup_slack, hold_slack | | not built | | the OpenROAD flow comes later |
+
+`signoff/pending` holds every row and part that is missed or not built,
+each with its reason and best figure. The block benches are run by
+`make blocks`, outside CI. From single `signoff sim` runs of the current
+cells: the bootstrapped switch keeps every device within 44.9, 40.9 and
+46.8 mV of VDD at slow, tt and fast; the bottom-plate switch leaves X
+1.71 mV from VCM after the 1 us of track at slow (0.25 mV is needed); the
+comparator decides 0.5 LSB in 6.5 ns with 0.13 pJ at tt, and its inputs
+draw 0.47 pA there.
 
 ## Documents
 
