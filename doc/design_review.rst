@@ -115,7 +115,7 @@ them at the tt, slow and fast corners, outside CI.
        hold, in parallel with a 0.3 um stacked NMOS. Open: at slow it
        leaves 1.7 mV after the 1 us of track that X has after the plates
        take the input, against 0.25 mV, and the droop samples at fast are
-       0.23 to 0.34 mV. The gate boost is the next step.
+       0.24 to 0.34 mV. The gate boost is the next step.
      - ``bottom_switch`` bench (``settle_err_mv`` against 0.25 mV,
        ``leak_low_pa``); ``droop`` bench; ``ramp`` at the slow corner.
    * - S1
