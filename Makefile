@@ -9,7 +9,7 @@ CELLS := vitsar_bootstrap vitsar_bottom_switch vitsar_switch_driver \
          vitsar_dac_driver vitsar_comparator vitsar_vcm
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl sim test blocks clean
+.PHONY: all netlists rtl sim test blocks supply-sweep crossings clean
 
 all: $(VENV)/installed netlists rtl
 
@@ -57,6 +57,19 @@ BLOCK_BENCHES := bootstrap bottom_switch dac_driver vcm comparator comparator_le
 blocks: all
 	@for bench in $(BLOCK_BENCHES); do for corner in tt slow fast; do \
 	  signoff sim signoff/vitsar.toml $$bench --corner $$corner || exit 1; done; done
+
+# train delay sweep of the supply bench, outside CI; its figures are recorded
+# in doc/supply_sweep.rst and set the delays that CI keeps
+supply-sweep: all
+	@for corner in tt slow fast; do \
+	  signoff sim signoff/vitsar.toml supply_sweep --corner $$corner \
+	    --out build/signoff/supply_sweep.$$corner || exit 1; \
+	  grep -h -e 'mean code' -e 'worst delay' -e 'code_shift_lsb' \
+	    build/signoff/supply_sweep.$$corner/spec/supply_sweep/$$corner/run.log; done
+
+# each block's shortest bench at the crossings of the corners, outside CI
+crossings: all
+	signoff run signoff/vitsar_crossing.toml
 
 clean:
 	rm -rf build

@@ -27,10 +27,10 @@ aclk_in [compare_n compare_p en clk] [d_compare_n d_compare_p d_en d_clk] to_log
 aseq [d_compare_n d_compare_p d_en d_clk]
 + [d_valid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +  d_strobe d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
-+  d_dac_enable d_track d_sample d_enable] sequencer
-aseq_out [d_enable d_sample d_track d_dac_enable d_dac9 d_dac8 d_dac7 d_dac6 d_dac5
++  d_dac_enable d_track d_settle d_sample d_enable] sequencer
+aseq_out [d_enable d_sample d_settle d_track d_dac_enable d_dac9 d_dac8 d_dac7 d_dac6 d_dac5
 +  d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_strobe]
-+ [enable sample track dac_enable dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe] to_analog
++ [enable sample settle track dac_enable dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe] to_analog
 aread [d_valid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0]
 + [valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] to_analog
 
@@ -39,5 +39,5 @@ aread [d_valid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 * CONVERTER
-xdut vinp vinn vref vdd 0 sample track dac_enable
+xdut vinp vinn vref vdd 0 sample settle track dac_enable
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe enable compare_p compare_n vitsar_analog

@@ -3,32 +3,42 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import codes, netlist, overstress, spice  # noqa: E402
+from measure import codes, netlist, overstress, spice, wake  # noqa: E402
 from measure.waves import WaveError, read_wrdata  # noqa: E402
 
 HIERARCHY = ["spice/vitsar_sampler.spice", "spice/vitsar_analog.spice"]
 OUTPUTS = ["valid"] + [f"dout{bit}" for bit in range(9, -1, -1)]
 
 # STIMULUS
-# Conversion k samples at 3.5 us + 10 us k. Inputs change 5 us before a track.
-EN_FALL = 33.0e-6          # during the track of conversion 3
-EN_RISE = 133.1e-6         # after 100 us asleep
-STOP = 163.0e-6
-WAKE_INPUT = 0.3           # differential volts, code 665
-BEFORE_SLEEP = [1.0, 0.9, -0.9, 1.0]
+# EN rises at 0.601 us and every wake; the sequencer's enable follows two
+# clock edges later, and the first live conversion after a wake tracks from
+# 1.899 us + 10 us. EN falls at full scale in three phases of a conversion:
+# 200 ns into the settle cycle, mid-conversion (cycle 8), and 200 ns into
+# track, this last one followed by 100 us asleep.
+EN_EDGES = [
+    (0.601e-6, 1),
+    (33.2e-6, 0),      # settle cycle of the fourth conversion, +1.0 FS
+    (45.601e-6, 1),
+    (61.7e-6, 0),      # cycle 8 of the second conversion, -1.0 FS
+    (73.601e-6, 1),
+    (85.7e-6, 0),      # track of the second conversion, +1.0 FS
+    (185.601e-6, 1),
+]
+WAKE = EN_EDGES[-1][0]
+STOP = 255.5e-6
+# Differential input levels, each set at least 5 us before the track it feeds.
+INPUTS = [(0.0, 0.9), (17.5e-6, -0.9), (27.5e-6, 1.0), (40.0e-6, -1.0), (70.0e-6, 1.0),
+          (150.0e-6, 0.3)]
+READINGS_BEFORE_WAKE = 2
 
 
 def input_sources():
-    """PWL sources for VINP and VINN: full scale, then +/-0.9 of full scale, then the wake input."""
-    steps = [(0.0, BEFORE_SLEEP[0])]
-    for index, value in enumerate(BEFORE_SLEEP[1:], start=1):
-        steps.append((10e-6 * index - 2.5e-6, value))
-    steps.append((100e-6, WAKE_INPUT))
+    """PWL sources for VINP and VINN, stepping in 100 ns."""
     sources = []
     for name, node, sign in (("vinp", "vinps", 1), ("vinn", "vinns", -1)):
         points = []
         previous = None
-        for when, value in steps:
+        for when, value in INPUTS:
             level = 0.5 + sign * value / 2
             if previous is not None:
                 points.append(f"{when:.9g} {previous:.6g}")
@@ -38,14 +48,22 @@ def input_sources():
     return sources
 
 
+def enable_source():
+    points = ["0 0"]
+    for when, level in EN_EDGES:
+        before = "0" if level else "{vdd}"
+        after = "{vdd}" if level else "0"
+        points.append(f"{when:.9g} {before} {when + 1e-9:.9g} {after}")
+    return "ven en 0 pwl(" + " ".join(points) + ")"
+
+
 def deck(header, cells, probes, fixture):
     lines = ["Vitsar enable bench", f".include {header}", f".include {cells}"]
     lines += fixture
     lines += [
         "vtrain vtrain 0 0",
         "vclk clk 0 pulse(0 {vdd} 0 1n 1n 249n 500n)",
-        f"ven en 0 pwl(0 0 0.6u 0 0.601u {{vdd}} {EN_FALL:.9g} {{vdd}} {EN_FALL + 1e-9:.9g} 0"
-        f" {EN_RISE:.9g} 0 {EN_RISE + 1e-9:.9g} {{vdd}})",
+        enable_source(),
     ]
     lines += input_sources()
     lines += probes
@@ -90,18 +108,20 @@ def main():
     vectors = read_wrdata(os.path.join(folder, "enable.txt"))
     readings = codes.valid_codes(vectors["time"], vectors["valid"],
                                  [vectors[name] for name in OUTPUTS[1:]], vdd / 2)
-    awake = [code for when, code in readings if when > EN_RISE]
-    asleep_first = [code for when, code in readings if when < EN_FALL]
-    if len(awake) != 2 or len(asleep_first) != 2:
-        raise WaveError(f"{len(asleep_first)} readings before sleep and {len(awake)} after wake,"
-                        " expected 2 and 2")
+    before = [code for when, code in readings if when < EN_EDGES[1][0]]
+    between = [code for when, code in readings if EN_EDGES[1][0] < when < WAKE]
+    if len(before) != READINGS_BEFORE_WAKE or between:
+        raise WaveError(f"{len(before)} readings before the first power-down and {len(between)}"
+                        f" while power-downs interrupt, expected {READINGS_BEFORE_WAKE} and 0")
+    error, second, settled, after = wake.wake_error(readings, WAKE)
 
     print(f"devices scanned: {len(devices)} in {len(groups)} instances")
     print(f"worst instance: {group}")
-    print("codes before sleep: " + " ".join(map(str, asleep_first)))
-    print("codes after wake: " + " ".join(map(str, awake)))
+    print("codes before the first power-down: " + " ".join(map(str, before)))
+    print("codes after the last wake: " + " ".join(str(code) for when, code in readings if when > WAKE))
+    print(f"second conversion {second}, settled {settled}, next {after}")
     print(f"overstress_mv = {1000 * excess:.2f}")
-    print(f"wake_error_lsb = {abs(awake[0] - awake[-1])}")
+    print(f"wake_error_lsb = {error}")
     return 0
 
 

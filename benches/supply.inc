@@ -1,9 +1,8 @@
 * Vitsar supply steps: stimulus for benches/supply.py, which sets amplitude and delay
 
 * The train's 125 ns period divides the 250 ns half cycle, so every clock edge
-* meets it at the same phase. It is run at four delays, so that its edges fall on
-* the sampling and strobe edges, within the comparator's decision, and between.
-.param lsb={vref/512} step={lsb/8} base={(664.5+1/16-511.5)*lsb}
+* meets it at the same phase, set by the delay.
+.param lsb={vref/512} step={lsb/4} base={(665-1/2+1/8-511.5)*lsb}
 
 * 30 MV STEPS, 1 NS EDGES, 8 MHZ
 Vtrain vtrain 0 PULSE(0 {amplitude} {delay} 1n 1n 61.5n 125n)
@@ -13,21 +12,13 @@ Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 249n 500n)
 Ven en 0 PWL(0 0 0.6u 0 0.601u {vdd})
 
 * INPUT
-* Input k (k = 0 to 7) is base + k step, so the eight inputs straddle the
+* Input k (k = 0 to 3) is base + k step, so the four inputs straddle the
 * threshold between codes 664 and 665. The first conversion is not read.
 Vinp vinps 0 PWL(0 {0.5+0.5*(base)}
 + 17.5u {0.5+0.5*(base+0*step)} 17.6u {0.5+0.5*(base+1*step)}
 + 27.5u {0.5+0.5*(base+1*step)} 27.6u {0.5+0.5*(base+2*step)}
-+ 37.5u {0.5+0.5*(base+2*step)} 37.6u {0.5+0.5*(base+3*step)}
-+ 47.5u {0.5+0.5*(base+3*step)} 47.6u {0.5+0.5*(base+4*step)}
-+ 57.5u {0.5+0.5*(base+4*step)} 57.6u {0.5+0.5*(base+5*step)}
-+ 67.5u {0.5+0.5*(base+5*step)} 67.6u {0.5+0.5*(base+6*step)}
-+ 77.5u {0.5+0.5*(base+6*step)} 77.6u {0.5+0.5*(base+7*step)})
++ 37.5u {0.5+0.5*(base+2*step)} 37.6u {0.5+0.5*(base+3*step)})
 Vinn vinns 0 PWL(0 {0.5-0.5*(base)}
 + 17.5u {0.5-0.5*(base+0*step)} 17.6u {0.5-0.5*(base+1*step)}
 + 27.5u {0.5-0.5*(base+1*step)} 27.6u {0.5-0.5*(base+2*step)}
-+ 37.5u {0.5-0.5*(base+2*step)} 37.6u {0.5-0.5*(base+3*step)}
-+ 47.5u {0.5-0.5*(base+3*step)} 47.6u {0.5-0.5*(base+4*step)}
-+ 57.5u {0.5-0.5*(base+4*step)} 57.6u {0.5-0.5*(base+5*step)}
-+ 67.5u {0.5-0.5*(base+5*step)} 67.6u {0.5-0.5*(base+6*step)}
-+ 77.5u {0.5-0.5*(base+6*step)} 77.6u {0.5-0.5*(base+7*step)})
++ 37.5u {0.5-0.5*(base+2*step)} 37.6u {0.5-0.5*(base+3*step)})

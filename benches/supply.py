@@ -1,18 +1,15 @@
+import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice  # noqa: E402
-from measure.supply import DELAYS, QUIET, largest_shift, mean_code  # noqa: E402
+from measure.supply import DELAYS, QUIET, SWEEP_DELAYS, largest_shift, mean_code  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
 
 OUTPUTS = "valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0"
-
-# RUNS
-# The quiet run and the four delayed trains are independent, so they run at once.
-RUNS = {QUIET: (0.0, "0")}
-RUNS.update({delay: (0.03, delay.replace("ns", "n")) for delay in DELAYS})
+STOP = "50.2u"
 
 
 def deck(header, cells, amplitude, delay):
@@ -24,31 +21,36 @@ def deck(header, cells, amplitude, delay):
     lines += spice.converter_fixture()
     with open(os.path.join(spice.ROOT, "benches/supply.inc")) as handle:
         lines += handle.read().splitlines()
-    lines += [".control", "save " + OUTPUTS, "tran 50n 90.2u", "linearize " + OUTPUTS,
+    lines += [".control", "save " + OUTPUTS, f"tran 50n {STOP}", "linearize " + OUTPUTS,
               "set wr_singlescale", "set wr_vecnames", "wrdata codes.txt " + OUTPUTS,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--sweep", action="store_true", help="every delay of the sweep, not CI's")
+    args = parser.parse_args()
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     cells = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    started = {name: spice.start(os.path.join(folder, name), "supply.sp",
-                                 deck(header, cells, amplitude, delay))
-               for name, (amplitude, delay) in RUNS.items()}
+    # One run at a time: signoff already runs the corners side by side.
+    runs = {QUIET: (0.0, "0")}
+    runs.update({delay: (0.03, delay.replace("ns", "n"))
+                 for delay in (SWEEP_DELAYS if args.sweep else DELAYS)})
     means = {}
-    for name, run in started.items():
-        spice.finish(run, timeout=5400)
-        means[name] = mean_code(read_wrdata(os.path.join(folder, name, "codes.txt")), vdd)
+    for name, (amplitude, delay) in runs.items():
+        run_folder = os.path.join(folder, name)
+        spice.run(run_folder, "supply.sp", deck(header, cells, amplitude, delay), timeout=3600)
+        means[name] = mean_code(read_wrdata(os.path.join(run_folder, "codes.txt")), vdd)
 
     quiet = means.pop(QUIET)
     worst, shift = largest_shift(quiet, means)
     print(f"mean code quiet: {quiet:.4f}")
     for name, mean in means.items():
-        print(f"mean code, train delayed {name}: {mean:.4f}")
+        print(f"mean code, train delayed {name}: {mean:.4f}, shift {mean - quiet:+.4f} LSB")
     print(f"worst delay: {worst}")
     print(f"code_shift_lsb = {shift:.4f}")
     return 0

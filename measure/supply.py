@@ -5,8 +5,15 @@ from .waves import WaveError, need
 
 OUTPUTS = [f"dout{bit}" for bit in range(9, -1, -1)]
 QUIET = "quiet"
-DELAYS = ["0ns", "2ns", "20ns", "45ns"]
-POINTS = 8
+
+# Delays of the train from the clock edge. CI runs the ones that the sweep
+# (make supply-sweep, recorded in doc/supply_sweep.rst) found worst.
+DELAYS = ["20ns", "45ns"]
+SWEEP_DELAYS = ["0ns", "2ns", "10ns", "20ns", "31ns", "45ns", "62ns", "80ns", "100ns", "115ns"]
+
+# Four inputs a quarter LSB apart straddle one code threshold, so the mean
+# code moves in quarter-LSB steps against the 1 LSB limit.
+POINTS = 4
 
 
 def mean_code(vectors, vdd, points=POINTS):

@@ -7,6 +7,7 @@ module vitsar_seq (
     input  logic       compare_n,
     output logic       enable,
     output logic       sample,
+    output logic       settle,
     output logic       track,
     output logic       dac_enable,
     output logic [9:0] dac,
@@ -31,26 +32,30 @@ module vitsar_seq (
 
   // CYCLE COUNTER
   // Starts at cycle 18, so that the two cycles after enable are hold and
-  // Cb is charged before the first track. The first conversion after enable
-  // samples while VCM still rises, so its plates stay released and its
-  // comparator idles; a full-scale input would otherwise push X below VSS.
+  // Cb is charged before the first conversion. The first conversion after
+  // enable runs while VCM still rises: it has no track and no decisions,
+  // keeps the plates on the midscale pattern and gives no valid.
   logic [4:0] cycle;
   logic [4:0] next_cycle;
   logic       fresh;                // no conversion started since enable
-  logic       first;                // no conversion finished since enable
+  logic       first;                // in the first conversion after enable
+  logic       live;                 // the present cycle converts
+  logic       live_next;            // the cycle after the next rising edge converts
 
   assign next_cycle = (cycle == LAST) ? 5'd0 : cycle + 5'd1;
+  assign live       = !fresh && !first;
+  assign live_next  = !fresh && (!first || next_cycle == 5'd0);
 
   always_ff @(posedge CLK or negedge EN)
     if (!EN) begin
       cycle <= 5'd18;
       fresh <= 1'b1;
-      first <= 1'b1;
+      first <= 1'b0;
     end else if (enable) begin
       cycle <= next_cycle;
       if (next_cycle == 5'd0) begin
         fresh <= 1'b0;
-        if (!fresh) first <= 1'b0;
+        first <= fresh;
       end
     end
 
@@ -70,24 +75,28 @@ module vitsar_seq (
   assign first_half = rise_toggle ^ fall_toggle;
 
   // RISING-EDGE CONTROLS
+  // The reset state ties X to VCM (sample) and holds the midscale pattern on
+  // the plates, the state of cycle 19, so that sleep and wake move nothing.
   logic track_on, strobe_on, midscale;
 
   always_ff @(posedge CLK or negedge EN)
     if (!EN) begin
-      sample    <= 1'b0;
+      sample    <= 1'b1;
+      settle    <= 1'b0;
       track_on  <= 1'b0;
       strobe_on <= 1'b0;
-      midscale  <= 1'b0;
+      midscale  <= 1'b1;
       dout      <= '0;
       valid     <= 1'b0;
     end else if (enable) begin
-      sample    <= (next_cycle == LAST) || (next_cycle <= 5'd1);
-      track_on  <= (next_cycle <= 5'd2);
-      strobe_on <= (next_cycle >= 5'd4) && (next_cycle <= 5'd13) && !first;
-      if (next_cycle == LAST)  midscale <= 1'b1;
-      if (next_cycle == 5'd3)  midscale <= 1'b0;
-      valid     <= (next_cycle == 5'd14) && !first;
-      if (next_cycle == 5'd14) dout <= sar;
+      sample    <= !live_next || (next_cycle == LAST) || (next_cycle <= 5'd1);
+      settle    <= live_next && (next_cycle == 5'd1);
+      track_on  <= live_next && (next_cycle <= 5'd2);
+      strobe_on <= live_next && (next_cycle >= 5'd4) && (next_cycle <= 5'd13);
+      if (next_cycle == LAST) midscale <= 1'b1;
+      if (next_cycle == 5'd3 && live_next) midscale <= 1'b0;
+      valid     <= live_next && (next_cycle == 5'd14);
+      if (next_cycle == 5'd14 && live_next) dout <= sar;
     end
 
   // FALLING-EDGE CONTROLS
@@ -98,13 +107,16 @@ module vitsar_seq (
   always_ff @(negedge CLK or negedge EN)
     if (!EN) begin
       track_off  <= 1'b0;
-      dac_enable <= 1'b0;
+      dac_enable <= 1'b1;
       sar        <= '0;
     end else if (enable) begin
       track_off  <= (cycle == 5'd2);
-      dac_enable <= (cycle >= 5'd3) && (cycle <= 5'd18) && !first;
+      if (live)
+        dac_enable <= (cycle >= 5'd3) && (cycle <= 5'd18);
+      else
+        dac_enable <= !(first && cycle == LAST);
       if (cycle == LAST) sar <= MIDSCALE;
-      if (cycle >= 5'd4 && cycle <= 5'd13 && !first) begin
+      if (live && cycle >= 5'd4 && cycle <= 5'd13) begin
         sar[13 - cycle] <= keep;
         if (cycle != 5'd13) sar[12 - cycle] <= 1'b1;
       end

@@ -4,7 +4,7 @@
 
 module vitsar_seq_cosim (
     input  logic [3:0]  in,     // {compare_n, compare_p, EN, CLK}
-    output logic [25:0] out     // {valid, dout, strobe, dac, dac_enable, track, sample, enable}
+    output logic [26:0] out     // {valid, dout, strobe, dac, dac_enable, track, settle, sample, enable}
 );
 
   vitsar_seq seq (
@@ -14,12 +14,13 @@ module vitsar_seq_cosim (
       .compare_n (in[3]),
       .enable    (out[0]),
       .sample    (out[1]),
-      .track     (out[2]),
-      .dac_enable(out[3]),
-      .dac       (out[13:4]),
-      .strobe    (out[14]),
-      .dout      (out[24:15]),
-      .valid     (out[25])
+      .settle    (out[2]),
+      .track     (out[3]),
+      .dac_enable(out[4]),
+      .dac       (out[14:5]),
+      .strobe    (out[15]),
+      .dout      (out[25:16]),
+      .valid     (out[26])
   );
 
 endmodule

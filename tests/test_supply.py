@@ -13,7 +13,7 @@ def vectors(code_list):
 
 
 def test_mean_code_known_answer():
-    assert mean_code(vectors([664, 665, 665, 665, 666, 666, 666, 666]), VDD) == pytest.approx(665.375)
+    assert mean_code(vectors([664, 665, 666, 666]), VDD) == pytest.approx(665.25)
 
 
 def test_shift_sign_does_not_hide():
