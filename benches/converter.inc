@@ -23,8 +23,8 @@ Rinp vinps vinp 1k
 Rinn vinns vinn 1k
 
 * SEQUENCER
-aclk_in [compare_n compare_p en clk] [d_compare_n d_compare_p d_en d_clk] to_logic
-aseq [d_compare_n d_compare_p d_en d_clk]
+aclk_in [enable_late compare_n compare_p en clk] [d_enable_late d_compare_n d_compare_p d_en d_clk] to_logic
+aseq [d_enable_late d_compare_n d_compare_p d_en d_clk]
 + [d_valid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +  d_strobe d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 +  d_dac_enable d_track d_settle d_sample d_enable] sequencer
@@ -40,4 +40,4 @@ aread [d_valid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d
 
 * CONVERTER
 xdut vinp vinn vref vdd 0 sample settle track dac_enable
-+ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe enable compare_p compare_n vitsar_analog
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe enable compare_p compare_n enable_late vitsar_analog

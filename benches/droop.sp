@@ -23,6 +23,7 @@ Rinn vinns vinn 1k
 * CONTROL LINES, 100 PS EDGES
 Venable enable 0 {vdd}
 Vsample sample 0 PWL(0 {vdd} 2u {vdd} 2.0001u 0)
+Vsettle settle 0 PWL(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0)
 Vtrack track 0 PWL(0 {vdd} 2.25u {vdd} 2.2501u 0)
 Vdac_enable dac_enable 0 PWL(0 0 2.75u 0 2.7501u {vdd})
 Vmsb dac9 0 {vdd}
@@ -37,8 +38,8 @@ Vdac2 dac2 0 0
 Vdac1 dac1 0 0
 Vdac0 dac0 0 0
 
-xdut vinp vinn vref vdd 0 sample track dac_enable
-+ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe enable compare_p compare_n vitsar_analog
+xdut vinp vinn vref vdd 0 sample settle track dac_enable
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe enable compare_p compare_n enable_late vitsar_analog
 
 .options method=gear reltol=1e-5 vntol=1e-9 gmin=1e-15 abstol=1e-15
 .control

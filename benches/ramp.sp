@@ -2,8 +2,9 @@ Vitsar ramp: eight DC inputs at code centres, typical to every corner
 
 * The codes mix the low bits, so that every bit is 1 at some points and 0 at
 * others, and no two bits share a pattern. A swapped pair of bits or a wrong
-* unit count in a low bit then moves at least one reading.
-.param code1=71 code2=187 code3=336 code4=436 code5=582 code6=695 code7=824 code8=948
+* unit count in a low bit then moves at least one reading. The end points lie
+* 6 codes inside either end of the range.
+.param code1=6 code2=187 code3=336 code4=436 code5=582 code6=695 code7=824 code8=1017
 .param lsb={vref/512}
 
 .include benches/converter.inc

@@ -2,7 +2,8 @@
 
 module vitsar_seq (
     input  logic       CLK,
-    input  logic       EN,          // asynchronous, low clears everything
+    input  logic       EN,          // asynchronous, low clears everything but the plate pattern
+    input  logic       enable_late, // delayed enable from the analog top, low sets the midscale pattern
     input  logic       compare_p,
     input  logic       compare_n,
     output logic       enable,
@@ -75,8 +76,10 @@ module vitsar_seq (
   assign first_half = rise_toggle ^ fall_toggle;
 
   // RISING-EDGE CONTROLS
-  // The reset state ties X to VCM (sample) and holds the midscale pattern on
-  // the plates, the state of cycle 19, so that sleep and wake move nothing.
+  // The reset state ties X to VCM (sample), the state from cycle 14 on, so
+  // that sleep and wake move nothing. From cycle 14 X has until cycle 0 to
+  // come back from the step to the midscale pattern.
+  localparam int RETURN = 14;
   logic track_on, strobe_on, midscale;
 
   always_ff @(posedge CLK or negedge EN)
@@ -85,18 +88,28 @@ module vitsar_seq (
       settle    <= 1'b0;
       track_on  <= 1'b0;
       strobe_on <= 1'b0;
-      midscale  <= 1'b1;
       dout      <= '0;
       valid     <= 1'b0;
     end else if (enable) begin
-      sample    <= !live_next || (next_cycle == LAST) || (next_cycle <= 5'd1);
+      sample    <= !live_next || (next_cycle >= RETURN) || (next_cycle <= 5'd1);
       settle    <= live_next && (next_cycle == 5'd1);
       track_on  <= live_next && (next_cycle <= 5'd2);
       strobe_on <= live_next && (next_cycle >= 5'd4) && (next_cycle <= 5'd13);
-      if (next_cycle == LAST) midscale <= 1'b1;
+      valid     <= live_next && (next_cycle == RETURN);
+      if (next_cycle == RETURN && live_next) dout <= sar;
+    end
+
+  // PLATE PATTERN
+  // EN stops every clocked update, so the pattern stays frozen until the
+  // analog top has discharged its boosted gates and lowers enable_late. Only
+  // then does the reset set the midscale pattern, which the drivers force
+  // on their own while enable_late is low.
+  always_ff @(posedge CLK or negedge enable_late)
+    if (!enable_late)
+      midscale <= 1'b1;
+    else if (enable) begin
+      if (next_cycle == RETURN) midscale <= 1'b1;
       if (next_cycle == 5'd3 && live_next) midscale <= 1'b0;
-      valid     <= live_next && (next_cycle == 5'd14);
-      if (next_cycle == 5'd14 && live_next) dout <= sar;
     end
 
   // FALLING-EDGE CONTROLS
@@ -105,12 +118,14 @@ module vitsar_seq (
   assign keep = compare_n && !compare_p;
 
   always_ff @(negedge CLK or negedge EN)
-    if (!EN) begin
-      track_off  <= 1'b0;
+    if (!EN) track_off <= 1'b0;
+    else if (enable) track_off <= (cycle == 5'd2);
+
+  always_ff @(negedge CLK or negedge enable_late)
+    if (!enable_late) begin
       dac_enable <= 1'b1;
       sar        <= '0;
     end else if (enable) begin
-      track_off  <= (cycle == 5'd2);
       if (live)
         dac_enable <= (cycle >= 5'd3) && (cycle <= 5'd18);
       else

@@ -3,7 +3,7 @@
 `timescale 1ns / 10ps
 
 module vitsar_seq_cosim (
-    input  logic [3:0]  in,     // {compare_n, compare_p, EN, CLK}
+    input  logic [4:0]  in,     // {enable_late, compare_n, compare_p, EN, CLK}
     output logic [26:0] out     // {valid, dout, strobe, dac, dac_enable, track, settle, sample, enable}
 );
 
@@ -12,6 +12,7 @@ module vitsar_seq_cosim (
       .EN        (in[1]),
       .compare_p (in[2]),
       .compare_n (in[3]),
+      .enable_late(in[4]),
       .enable    (out[0]),
       .sample    (out[1]),
       .settle    (out[2]),

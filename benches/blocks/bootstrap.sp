@@ -21,13 +21,14 @@ vsample sample 0 pwl(0 0 1500n 0 1500.1n {vdd} 2750n {vdd} 2750.1n 0 11500n 0 11
 venable enable 0 pwl(0 {vdd} 35u {vdd} 35.0001u 0 45u 0 45.0001u {vdd})
 
 * SAMPLER, ONE SIDE
-xdriver sample track on onb tk tkb vdd vss vitsar_switch_driver
+vsettle settle 0 0
+xdriver sample settle track on onb se seb tk tkb vdd vss vitsar_switch_driver
 * X is held at VCM by a plain resistor here. The bench steps the plates by a
 * full 1.05 V at track start, which the converter never does (its plates start
 * from the midscale pattern), and the bottom-plate switch has its own bench.
 * A bottom-plate switch with its X on VCM still loads the driver.
 rhold xt vcm 2k
-xload xload vcm on onb vdd vss vitsar_bottom_switch
+xload xload vcm on onb se seb enable vdd vss vitsar_bottom_switch
 rload xload vcm 1
 xboot vin tk tkb enable pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld vdd vss vitsar_bootstrap
 
