@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note is a failure met while designing the first cut, with its cause and
-the fix that stands in the design now.
+Each note is a failure met while designing, with its cause and the fix that
+stands in the design now. Notes marked second cut belong to the bottom-plate
+switch with its settle path and to the ordered power-down.
 
 Bootstrapped switch and its driver
 ----------------------------------
@@ -54,6 +55,32 @@ Bottom-plate switch
   used here.
 - Mismatch adds up to 0.15 mV to the nominal droop of 0.19 mV, through the
   threshold spread of the subthreshold leakers. Not fixed yet.
+
+- Second cut. The plain PMOS path alone could not bring X back from below
+  VCM. Its source sits on VCM, so it has only 0.5 V of gate drive there and
+  is slew-limited: X was still 390 mV from VCM at cycle 1 at tt. A helper
+  path of three minimum NMOS with their gate at VDD now pulls X up from
+  below while sample is high, and it is also the tie of X to VCM in sleep.
+- Second cut. With the step to the midscale pattern at cycle 19, the helper
+  left X about 0.1 V below VCM at cycle 0 at slow, and the 0.5 V jump of the
+  track then took X below VSS, so the helper's gate at VDD saw 105 mV over
+  VDD. The sequencer now takes the midscale pattern and raises sample at
+  cycle 14, which gives X 3 us instead of 0.5 us to come back.
+- Second cut. A NAND stack node in the helper's gate logic took the Miller
+  kick of a gate edge while both of its devices were off (-0.19 V, 0.19 V
+  over VDD across the output-side device). Buffering enable did not help,
+  because the kick is a charge division and not an edge rate. 3.5 fF on
+  each stack node cut it to about 50 mV.
+- Second cut. The bottom plate of the settle boost capacitor went about
+  0.1 V below VSS, and M5 saw 117 mV over VDD at slow, when M6 turned on
+  faster than M9 could hold the plate. M9 is now 0.6 um, and 3.5 fF from
+  M6's gate to the top plate slows M6.
+- Second cut. With the settle boost capacitor at 5 x 5 um the boost was
+  0.83 VDD, and X was 0.31 mV from VCM at the sampling edge at slow. A
+  6 x 6 um capacitor gives 0.865 VDD and 0.14 mV.
+- Second cut. The leakage operating point with gmin at 1e-15 does not
+  converge at the slow corner, so the block bench solves it only at fast,
+  where the droop row is set.
 
 CDAC driver
 -----------
@@ -143,6 +170,18 @@ Power-down
   while its PMOS turns on late through the slow enable chain, and a
   released LSB plate that was driven low kicks to about -60 mV. Both were
   seen on the whole analog top and are not fixed yet.
+
+- At the slow corner the enable bench of the first cut put 417 mV over VDD
+  on the sleep pull-down of the P-side MSB driver (xdut.xdacp9), 6 ns after
+  track rose in a conversion with +1.0 of full scale after one at -0.9
+  (32.506 us in that run). The MSB plate waits on VREF in the midscale
+  pattern, and VINP was also 1.0 V, so its input finger had no gate drive
+  until G passed VINP + Vth. The fingers of the low plates, which start at
+  VSS, turned on as soon as G passed Vth, charged their plates from the
+  input and lifted XP by 0.49 V while the MSB finger was still off. The
+  coupling took the MSB plate to 1.41 V, and the released driver's devices
+  with their gates at VSS saw it. The run that found it was repeated with
+  the waveforms saved around that instant.
 
 Converter runs
 --------------
