@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := vitsar_bootstrap vitsar_bottom_switch vitsar_switch_driver \
+CELLS := vitsar_bootstrap vitsar_bottom_switch vitsar_switch_driver vitsar_enable_delay \
          vitsar_dac_driver vitsar_comparator vitsar_vcm
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
@@ -53,7 +53,7 @@ test: all
 	@cat signoff/pending
 
 # block benches at the three corners, outside CI
-BLOCK_BENCHES := bootstrap bottom_switch dac_driver vcm comparator comparator_leak
+BLOCK_BENCHES := bootstrap bottom_switch dac_driver enable_delay vcm comparator comparator_leak
 blocks: all
 	@for bench in $(BLOCK_BENCHES); do for corner in tt slow fast; do \
 	  signoff sim signoff/vitsar.toml $$bench --corner $$corner || exit 1; done; done

@@ -79,6 +79,15 @@ CDAC driver
 - A long-channel sleep pull-down (0.15/1 um) leaked 4.4 times more at fast,
   because long sg13_lv devices have the lower threshold. It is two
   minimum-size devices in series.
+- Once the driver held its state in latches on D and dac_enable, its output
+  devices switched straight from the latch logic, and their gate edges
+  kicked an LSB plate (3.6 fF) by -112 to +173 mV at tt, at every D,
+  release and dac_enable edge. The gate-drain capacitance of a 2 um PMOS is
+  a sizable fraction of that plate. Small keepers now switch on two stages
+  before the output devices and off two stages after them, MPO is 1 um and
+  the output gates carry 8 fF. The kick is down to -15 to +35 mV and is now
+  set by the release of the keeper itself. Not fixed yet: a few mV needs
+  output devices scaled with the plate, or charge compensation.
 
 Comparator
 ----------
@@ -119,6 +128,9 @@ VCM divider
   that conversion, which is not specified and gives no valid, and the
   divider is 1 MOhm (1 uA from VREF) so that VCM is close to VREF/2 by the
   second conversion.
+- The gate of the enable switch (1/0.5 um) kicked the top of the divider
+  0.2 V below VSS at enable rising and 0.12 V above VDD at enable falling,
+  since nothing but the divider holds that node. It carries 55 fF.
 
 Power-down
 ----------
@@ -142,7 +154,14 @@ Power-down
 - At dac_enable rising, the CDAC driver pulls its D = 0 plates down at once
   while its PMOS turns on late through the slow enable chain, and a
   released LSB plate that was driven low kicks to about -60 mV. Both were
-  seen on the whole analog top and are not fixed yet.
+  seen on the whole analog top. The reworked driver turns both output
+  devices on from the same latch node, behind their keepers (see CDAC
+  driver).
+- Enable alone does not discharge G while track is high. With enable
+  falling in track and track held high, G stayed at 1.80 V for 1.5 us at
+  slow in the bootstrap bench, and with track falling at the same instant
+  it reached 0.1 V in 5.8 ns. The sequencer's reset must lower track
+  together with enable.
 
 Converter runs
 --------------

@@ -7,10 +7,8 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VREF}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=enable}
 C {opin.sym} -400 -360 0 0 {name=p3 lab=VCM}
-C {iopin.sym} -400 -340 0 0 {name=p4 lab=XP}
-C {iopin.sym} -400 -320 0 0 {name=p5 lab=XN}
-C {iopin.sym} -400 -300 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -400 -280 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -400 -340 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
@@ -78,36 +76,12 @@ C {lab_pin.sym} 520 720 0 1 {name=l33 lab=VCM}
 C {lab_pin.sym} 480 750 0 0 {name=l34 lab=enb}
 C {lab_pin.sym} 520 780 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 520 750 0 1 {name=l36 lab=VSS}
-T {0.5u/0.5u: holds VCM, and through the X clamps XP and XN, at VSS in sleep} 560 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=MNX1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1020 720 0 1 {name=l37 lab=XP}
-C {lab_pin.sym} 980 750 0 0 {name=l38 lab=enb}
-C {lab_pin.sym} 1020 780 0 1 {name=l39 lab=xpm}
-C {lab_pin.sym} 1020 750 0 1 {name=l40 lab=VSS}
-T {0.15u/0.13u: X clamps return to VCM, not VSS. Off, their low end then sits near 0.5 V, so an X near 0.9 V leaks below a pA and one near 0.1 V about 8 pA at ff, 85 C. Minimum width and length give the highest threshold} 1060 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=MNX2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1520 720 0 1 {name=l41 lab=xpm}
-C {lab_pin.sym} 1480 750 0 0 {name=l42 lab=enb}
-C {lab_pin.sym} 1520 780 0 1 {name=l43 lab=VCM}
-C {lab_pin.sym} 1520 750 0 1 {name=l44 lab=VSS}
-T {0.15u/0.13u: second device of the XP stack} 1560 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNX3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 20 970 0 1 {name=l45 lab=XN}
-C {lab_pin.sym} -20 1000 0 0 {name=l46 lab=enb}
-C {lab_pin.sym} 20 1030 0 1 {name=l47 lab=xnm}
-C {lab_pin.sym} 20 1000 0 1 {name=l48 lab=VSS}
-T {0.15u/0.13u: XN clamp, same as XP} 60 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MNX4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 520 970 0 1 {name=l49 lab=xnm}
-C {lab_pin.sym} 480 1000 0 0 {name=l50 lab=enb}
-C {lab_pin.sym} 520 1030 0 1 {name=l51 lab=VCM}
-C {lab_pin.sym} 520 1000 0 1 {name=l52 lab=VSS}
-T {0.15u/0.13u: second device of the XN stack} 560 1040 0 0 0.2 0.2 {}
+T {0.5u/0.5u: holds VCM at VSS in sleep, and X with it through the plain path of the bottom-plate switch} 560 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 1000 0 0 {name=CWVCM model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1000 970 0 1 {name=l53 lab=VCM}
 C {lab_pin.sym} 1000 1030 0 1 {name=l54 lab=VSS}
 T {VCM route to both bottom-plate switches, about 200 um} 1060 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CT model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 970 0 1 {name=l55 lab=top}
+C {lab_pin.sym} 1500 1030 0 1 {name=l56 lab=VSS}
+T {6u square, about 55 fF: holds top against the gate edge of MPE, which kicked it 0.2 V past the rails} 1560 1040 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-vitsar_vcm wake, kick, sleep and clamp leakage
+vitsar_vcm wake, kick and sleep
 
 * tighter than the converter runs, for edge peaks
 .options method=gear reltol=1e-4
@@ -10,24 +10,20 @@ Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 Vreference vref_src 0 {vref}
 Rreference vref_src vref 100
-Vsupply_aux vdd_aux_src 0 {vdd}
-Rsupply_aux vdd_aux_src vdd_aux 1
-Vreference_aux vref_aux_src 0 {vref}
-Rreference_aux vref_aux_src vref_aux 100
 
 * ENABLE, 100 PS EDGES
 Ven en 0 pwl(0 0 1u 0 1.0001u {vdd} 46u {vdd} 46.0001u 0)
 
 * DEVICE UNDER TEST WITH BOTH CDAC SIDES ON X
-Xdut vref en vcm xp xn vdd 0 vitsar_vcm
+Xdut vref en vcm vdd 0 vitsar_vcm
 Xcdac_p xp 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
 Xcdac_n xn 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
 
 * CYCLE 19 KICK
 * From 30 us X is held 0.45 V above and 0.4 V below midscale, so the pair also
 * carries a 25 mV common-mode step. At 40 us both sides are tied to VCM through
-* bottom-plate switch stand-ins that differ by a factor of two. X is left alone
-* while asleep, because a source holding it up would fight the clamps.
+* bottom-plate switch stand-ins that differ by a factor of two. They stay closed in
+* sleep, as the plain path does, so X falls to VSS with VCM.
 Vhold_p hold_p 0 0.95
 Vhold_n hold_n 0 0.10
 Shold_p hold_p xp release 0 hold_switch
@@ -40,15 +36,9 @@ Vtie tie 0 pwl(0 0 40u 0 40.0001u 1)
 .model tie_p sw vt=0.5 vh=0.1 ron=20k roff=1e15
 .model tie_n sw vt=0.5 vh=0.1 ron=40k roff=1e15
 
-* CLAMP LEAKAGE, X NEAR 0.9 AND 0.1 V WITH ENABLE HIGH
-Xleak vref_aux vdd_aux vcm_aux xp_aux xn_aux vdd_aux 0 vitsar_vcm
-Vleak_p xp_aux 0 0.9
-Vleak_n xn_aux 0 0.1
-
 .control
 save v(en) v(vcm) v(xp) v(xn) v(vdd) v(vref) v(vdd_src) v(vref_src)
-+ v(xdut.enb) v(xdut.top) v(xdut.xpm) v(xdut.xnm)
-+ i(Vsupply) i(Vreference) i(Vleak_p) i(Vleak_n)
++ v(xdut.enb) v(xdut.top) i(Vsupply) i(Vreference)
 tran 1n 60u 0 5n
 
 * SETTLED LEVEL AND WAKE
@@ -88,7 +78,7 @@ echo "vcm_kick_mv = $&vcm_kick_mv"
 echo "vcm_kick_left_mv = $&vcm_kick_left_mv"
 echo "x_split_uv = $&x_split_uv"
 
-* CLAMPS IN SLEEP
+* LEVELS IN SLEEP
 meas tran vcm_asleep max v(vcm) from=55u to=60u
 meas tran xp_asleep max v(xp) from=55u to=60u
 meas tran xn_asleep max v(xn) from=55u to=60u
@@ -97,28 +87,19 @@ let asleep = (asleep + xn_asleep + abs(asleep - xn_asleep))/2
 let sleep_level_mv = 1000*asleep
 echo "sleep_level_mv = $&sleep_level_mv"
 
-* CLAMP LEAKAGE
-meas tran leak_p find i(Vleak_p) at=29.9u
-meas tran leak_n find i(Vleak_n) at=29.9u
-let clamp_leak_pa = 1e12*(abs(leak_p) + abs(leak_n) + abs(abs(leak_p) - abs(leak_n)))/2
-let clamp_leak_high_pa = 1e12*abs(leak_p)
-let clamp_leak_low_pa = 1e12*abs(leak_n)
-echo "clamp_leak_pa = $&clamp_leak_pa"
-echo "clamp_leak_high_pa = $&clamp_leak_high_pa"
-echo "clamp_leak_low_pa = $&clamp_leak_low_pa"
-
 * OVERSTRESS, EVERY DEVICE OF THE DUT
 let worst = -10
 foreach pair v(en)-v(vdd) v(en)-v(xdut.enb) v(xdut.enb)-v(vdd) v(en) v(xdut.enb) v(xdut.enb)-v(vref)
-+ v(xdut.enb)-v(xdut.top) v(xdut.top)-v(vref) v(xdut.enb)-v(vcm) v(vcm)
-+ v(xdut.enb)-v(xdut.xpm) v(xdut.enb)-v(xp) v(xp)-v(xdut.xpm) v(xdut.xpm)-v(vcm)
-+ v(xdut.enb)-v(xdut.xnm) v(xdut.enb)-v(xn) v(xn)-v(xdut.xnm) v(xdut.xnm)-v(vcm)
++ v(xdut.enb)-v(xdut.top) v(xdut.top)-v(vref) v(xdut.enb)-v(vcm) v(vcm) v(xdut.top)
++ v(vdd)-v(vref) v(vdd)-v(xdut.top)
   let excess = vecmax(abs($pair) - v(vdd))
   if excess > worst
     let worst = excess
+    set worst_pair = "$pair"
   end
 end
 let overstress_mv = 1000*worst
+echo "worst device voltage: $worst_pair"
 echo "overstress_mv = $&overstress_mv"
 .endc
 .end
