@@ -9,7 +9,7 @@ CELLS := vitsar_bootstrap vitsar_bottom_switch vitsar_switch_driver \
          vitsar_dac_driver vitsar_comparator vitsar_vcm
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl sim test blocks clean
+.PHONY: all netlists rtl sim test blocks layout clean
 
 all: $(VENV)/installed netlists rtl
 
@@ -32,6 +32,34 @@ build/netlists/%.spice: xschem/%.sch
 
 spice/vitsar_cdac.spice: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py > $@.tmp && mv $@.tmp $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: build/layout/vitsar_sampler.gds build/layout/vitsar_cdac_tile.gds \
+        build/netlists/vitsar_sampler_lvs.spice build/netlists/vitsar_cdac_tile_lvs.spice
+
+build/layout/vitsar_sampler.gds: layout/vitsar_sampler.tcl layout/sampler_cells.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/vitsar_sampler.tcl > build/layout/vitsar_sampler.log 2>&1 || \
+	  { tail -20 build/layout/vitsar_sampler.log; exit 1; }
+	@test -s $@
+
+build/layout/vitsar_cdac_tile.gds: layout/vitsar_cdac_tile.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/vitsar_cdac_tile.tcl > build/layout/vitsar_cdac_tile.log 2>&1 || \
+	  { tail -20 build/layout/vitsar_cdac_tile.log; exit 1; }
+	@test -s $@
+
+# The drawn core is compared against its children's netlists. Estimated wire
+# loads are dropped, because LVS would count them as devices.
+build/netlists/vitsar_sampler_lvs.spice: build/netlists/vitsar_bootstrap.spice \
+    build/netlists/vitsar_bottom_switch.spice spice/vitsar_sampler.spice
+	cat $^ | grep -v -i -e '^x[^ ]* .* cparasitic' -e '^\.end$$' > $@
+
+build/netlists/vitsar_cdac_tile_lvs.spice: spice/vitsar_cdac_tile.spice
+	cp $< $@
 
 # SEQUENCER
 rtl: build/rtl/vitsar_seq.vvp

@@ -1,0 +1,381 @@
+# Run from the project root: magic -dnull -noconsole -rcfile $MAGICRC layout/vitsar_sampler.tcl
+# Each half cell has one row of devices in guard rings, source and drain nets on
+# Metal3 tracks above the row, gate nets on Metal3 tracks below it, and its MIM
+# capacitors over the upper tracks. The P half sits left of the P/N axis (x = 0);
+# the N half is the same cell mirrored.
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+source layout/sampler_cells.tcl
+
+# DRAWING HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# 0.2 um via region: a 0.19 um cut with 5 nm of metal around it
+proc via {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# wires are kept at least 0.8 um long for the minimum metal area
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    set extra [expr {max(0.15, 0.4 - abs($y2 - $y1) / 2.0)}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $extra}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $extra}]
+}
+
+proc hwire {layer y x1 x2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    set extra [expr {max(0.15, 0.4 - abs($x2 - $x1) / 2.0)}]
+    rect $layer [expr {min($x1, $x2) - $extra}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $extra}] [expr {$y + $half}]
+}
+
+proc tap_strip {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
+    rect $diff $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+proc tap_ring {kind x1 y1 x2 y2} {
+    set t 0.36
+    tap_strip $kind $x1 $y1 $x2 [expr {$y1 + $t}]
+    tap_strip $kind $x1 [expr {$y2 - $t}] $x2 $y2
+    tap_strip $kind $x1 $y1 [expr {$x1 + $t}] $y2
+    tap_strip $kind [expr {$x2 - $t}] $y1 $x2 $y2
+}
+
+# DEVICE PLACEMENT
+# Places a generated device with its lower left corner at (x, y) and returns
+# its width, height and the offsets of D, S and G from that corner.
+array set pin_cache {}
+proc place_device {cell name type w l x y} {
+    global pin_cache
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    # the kit's default gate contact sits 0.18 um from the drain and source vias
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 topc 0 doports 1 \
+        gate_to_polycont 0.40
+    set child [instance list celldef $name]
+    if {![info exists pin_cache($child)]} {
+        load $child
+        select top cell
+        lassign [box values] bx1 by1 bx2 by2
+        set pins [list [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
+        foreach pin {D S G} {
+            findlabel $pin
+            lassign [box values] px py
+            lappend pins [expr {$px - $bx1}] [expr {$py - $by1}]
+        }
+        # device labels would merge unrelated nets once the layout is flattened
+        select top cell
+        erase labels
+        set pin_cache($child) $pins
+        load $cell
+    }
+    return $pin_cache($child)
+}
+
+proc place_cap {name w l x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::cap_cmim $name w $w l $l doports 0
+}
+
+# HALF CELL
+# devices: {name type w l drain gate source body}, grouped by body net
+# caps: {name w l top bottom}
+# edge_nets reach the axis edge on their tracks, ports are labelled at the top
+proc draw_half {cell devices caps edge_nets} {
+    global tracks stubs cell_size
+    load $cell
+    set pitch 0.5
+    set gap 0.45
+    set margin 0.5
+    set ring 0.36
+
+    # nets of the two channels
+    set top_nets {}
+    set bottom_nets {}
+    set groups {}
+    foreach device $devices {
+        lassign $device name type w l drain gate source body
+        foreach net [list $drain $source $body] {
+            if {$net ni $top_nets && ![string match PL* $net]} {lappend top_nets $net}
+        }
+        if {$gate ni $bottom_nets} {lappend bottom_nets $gate}
+        set key [list $type $body]
+        if {$key ni $groups} {lappend groups $key}
+    }
+    foreach cap $caps {
+        foreach net [lrange $cap 3 4] {
+            if {$net ni $top_nets} {lappend top_nets $net}
+        }
+    }
+    set links {}
+    foreach net $bottom_nets {
+        if {$net in $top_nets} {lappend links $net}
+    }
+
+    # row height
+    set row_height 0
+    foreach device $devices {
+        lassign $device name type w l
+        set dims [place_device $cell probe_$name $type $w $l -100 -100]
+        set row_height [expr {max($row_height, [lindex $dims 1])}]
+        select cell probe_$name
+        delete
+    }
+    set ring_bottom [expr {-$margin - $ring}]
+    set ring_top [expr {$row_height + $margin + $ring}]
+    set top_y0 [expr {$ring_top + 0.45}]
+    set bottom_y0 [expr {$ring_bottom - 0.45}]
+    set index 0
+    foreach net $top_nets {
+        set track_y(top,$net) [expr {$top_y0 + $index * $pitch}]
+        incr index
+    }
+    set top_last [expr {$top_y0 + ($index - 1) * $pitch}]
+    set index 0
+    foreach net $bottom_nets {
+        set track_y(bottom,$net) [expr {$bottom_y0 - $index * $pitch}]
+        incr index
+    }
+    set bottom_last [expr {$bottom_y0 - ($index - 1) * $pitch}]
+
+    # links between the channels at the outer edge
+    set x 0.4
+    foreach net $links {
+        set link_x($net) $x
+        set x [expr {$x + $pitch}]
+    }
+    set x [expr {$x + 0.3}]
+
+    # device groups in their rings
+    foreach key $groups {
+        lassign $key type body
+        set ring_x1 $x
+        if {$type eq "pmos"} {set inner 0.4} else {set inner $margin}
+        set x [expr {$x + $ring + $inner}]
+        foreach device $devices {
+            lassign $device name dtype w l drain gate source dbody
+            if {$dtype ne $type || $dbody ne $body} continue
+            set dims [place_device $cell $name $type $w $l $x 0]
+            lassign $dims width height dx dy sx sy gx gy
+            lappend points(top,$drain) [expr {$x + $dx}] $dy
+            lappend points(top,$source) [expr {$x + $sx}] $sy
+            lappend points(bottom,$gate) [expr {$x + $gx}] $gy
+            # Metal1 under the pins, for the minimum metal area
+            foreach px [list [expr {$x + $dx}] [expr {$x + $sx}]] py [list $dy $sy] {
+                rect metal1 [expr {$px - 0.1}] [expr {$py - 0.1}] \
+                    [expr {$px + 0.1}] [expr {$py + 0.4}]
+            }
+            rect metal1 [expr {$x + $gx - 0.215}] [expr {$gy - 0.2}] \
+                [expr {$x + $gx + 0.215}] [expr {$gy + 0.1}]
+            if {$type eq "pmos"} {set step 0.1} else {set step $gap}
+            set x [expr {$x + $width + $step}]
+        }
+        set x [expr {$x - $step + $inner}]
+        set ring_x2 [expr {$x + $ring}]
+        if {$type eq "pmos"} {
+            rect nwell [expr {$ring_x1 - 0.3}] [expr {$ring_bottom - 0.3}] \
+                [expr {$ring_x2 + 0.3}] [expr {$ring_top + 0.3}]
+            tap_ring n $ring_x1 $ring_bottom $ring_x2 $ring_top
+            set x [expr {$ring_x2 + 1.3}]
+        } else {
+            tap_ring p $ring_x1 $ring_bottom $ring_x2 $ring_top
+            set x [expr {$ring_x2 + 1.0}]
+        }
+        set tie_x [expr {$ring_x1 + $ring / 2.0}]
+        set tie_y [expr {$ring_top - $ring / 2.0}]
+        via via1 $tie_x $tie_y
+        lappend points(top,$body) $tie_x $tie_y
+    }
+    set row_end [expr {$x - 1.0}]
+
+    # capacitors over the upper tracks
+    set cap_x 0.4
+    set cap_y [expr {$top_y0 - 0.25}]
+    set cap_top $cap_y
+    foreach cap $caps {
+        lassign $cap name w l top bottom
+        set plate_x [expr {$cap_x + 1.0}]
+        place_cap $name $w $l $plate_x $cap_y
+        set plate_w [expr {$w + 1.2}]
+        set plate_h [expr {$l + 1.2}]
+        set center_y [expr {$cap_y + $plate_h / 2.0}]
+        set cap_top [expr {max($cap_top, $cap_y + $plate_h)}]
+        # bottom plate: Metal5 tab, Via4 kept 0.81 um off the MIM
+        rect metal5 $cap_x $cap_y $plate_x [expr {$cap_y + 0.6}]
+        set via_x [expr {$cap_x + 0.4}]
+        set via_y [expr {$cap_y + 0.3}]
+        via via4 $via_x $via_y
+        lappend points(top,$bottom) $via_x $via_y metal4
+        # top plate: TopMetal1 strap to a Metal5 island beside the plate
+        set island_x [expr {$plate_x + $plate_w + 0.65 + 0.31}]
+        set strap_x1 [expr {$plate_x + 0.6 + $w / 2.0}]
+        set strap_h [expr {max(1.64, $l - 0.4)}]
+        rect metal6 $strap_x1 [expr {$center_y - $strap_h / 2.0}] \
+            [expr {$island_x + 0.63}] [expr {$center_y + $strap_h / 2.0}]
+        rect metal5 [expr {$island_x - 0.31}] [expr {$center_y - 0.31}] \
+            [expr {$island_x + 0.31}] [expr {$center_y + 0.31}]
+        rect via5 [expr {$island_x - 0.31}] [expr {$center_y - 0.31}] \
+            [expr {$island_x + 0.31}] [expr {$center_y + 0.31}]
+        via via4 $island_x $center_y
+        lappend points(top,$top) $island_x $center_y metal4
+        set cap_x [expr {$island_x + 0.96}]
+    }
+    set width [expr {max($row_end, $cap_x - 0.3) + 0.5}]
+    set height_top [expr {max($top_last + 0.4, $cap_top + 0.3)}]
+
+    # stubs and tracks
+    foreach side {top bottom} {
+        if {$side eq "top"} {set nets $top_nets} else {set nets $bottom_nets}
+        foreach net $nets {
+            set y $track_y($side,$net)
+            set xs {}
+            if {[info exists points($side,$net)]} {
+                set list $points($side,$net)
+                set i 0
+                while {$i < [llength $list]} {
+                    set px [lindex $list $i]
+                    set py [lindex $list [expr {$i + 1}]]
+                    if {[lindex $list [expr {$i + 2}]] eq "metal4"} {
+                        vwire metal4 $px $py $y
+                        via via3 $px $y
+                        incr i 3
+                    } else {
+                        vwire metal2 $px $py $y
+                        via via2 $px $y
+                        incr i 2
+                    }
+                    lappend xs $px
+                }
+            }
+            if {$net in $links} {
+                lappend xs $link_x($net)
+                via via2 $link_x($net) $y
+                if {$side eq "top"} {
+                    vwire metal2 $link_x($net) $track_y(bottom,$net) $y
+                }
+            }
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            if {$net in $edge_nets} {
+                set x2 [expr {$width - 0.15}]
+            }
+            hwire metal3 $y $x1 $x2
+            set tracks($cell,$side,$net) [list $y $x1 $x2]
+        }
+    }
+
+    # plate stubs leave through the top edge
+    foreach device $devices {
+        lassign $device name type w l drain gate source body
+        if {[string match PL* $source]} {
+            foreach {px py} $points(top,$source) {
+                rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] $height_top
+                set stubs($cell,$source) [list $px $height_top]
+            }
+        }
+    }
+
+    set cell_size($cell) [list $width $bottom_last $height_top]
+}
+
+# HALF CELLS
+draw_half vitsar_bootstrap $bootstrap_devices $bootstrap_caps {VDD VSS enable}
+draw_half vitsar_bottom_switch $bottom_switch_devices $bottom_switch_caps $bottom_switch_edge
+
+# TOP CELL
+load vitsar_sampler
+lassign $cell_size(vitsar_bootstrap) boot_w boot_y1 boot_y2
+lassign $cell_size(vitsar_bottom_switch) switch_w switch_y1 switch_y2
+set boot_y [expr {0.0}]
+set switch_y [expr {$boot_y + $boot_y1 - 0.8 - $switch_y2}]
+
+proc place_half {cell side x y} {
+    set point [list [format %.3fum $x] [format %.3fum $y]]
+    if {$side eq "P"} {
+        getcell $cell child 0 0 parent {*}$point
+    } else {
+        getcell $cell h child 0 0 parent {*}$point
+    }
+}
+
+# cell origins: the device row of each half starts at y = 0 in its own cell
+foreach {cell y size} [list vitsar_bootstrap $boot_y $cell_size(vitsar_bootstrap) \
+                           vitsar_bottom_switch $switch_y $cell_size(vitsar_bottom_switch)] {
+    lassign $size w y1 y2
+    set origin_y($cell) $y
+    place_half $cell P [expr {-$w}] $y
+    place_half $cell N $w $y
+}
+
+# x in a half cell to x in the top cell
+proc top_x {cell side x} {
+    global cell_size
+    set w [lindex $cell_size($cell) 0]
+    if {$side eq "P"} {return [expr {$x - $w}]} else {return [expr {$w - $x}]}
+}
+
+proc port_label {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+}
+
+proc track_label {name cell side channel net} {
+    global tracks origin_y
+    lassign $tracks($cell,$channel,$net) y x1 x2
+    set x [top_x $cell $side [expr {($x1 + $x2) / 2.0}]]
+    port_label $name metal3 $x [expr {$origin_y($cell) + $y}]
+}
+
+# supply and shared straps across the axis
+foreach {net channel offsets} $axis_straps {
+    foreach offset $offsets {
+        set ys {}
+        foreach cell {vitsar_bootstrap vitsar_bottom_switch} {
+            if {[info exists tracks($cell,$channel,$net)]} {
+                set y [expr {$origin_y($cell) + [lindex $tracks($cell,$channel,$net) 0]}]
+                via via3 $offset $y
+                lappend ys $y
+            } elseif {[info exists tracks($cell,top,$net)]} {
+                set y [expr {$origin_y($cell) + [lindex $tracks($cell,top,$net) 0]}]
+                via via3 $offset $y
+                lappend ys $y
+            }
+        }
+        vwire metal4 $offset [lindex $ys 0] [lindex $ys end] 0.3
+    }
+}
+
+# PORTS
+foreach side {P N} {
+    track_label VIN$side vitsar_bootstrap $side top VIN
+    track_label TK$side vitsar_bootstrap $side bottom TK
+    track_label TKB$side vitsar_bootstrap $side bottom TKB
+    foreach bit {9 8 7 6 5 4 3 2 1 0 D} {
+        lassign $stubs(vitsar_bootstrap,PL$bit) x y
+        port_label P$side$bit metal2 [top_x vitsar_bootstrap $side $x] \
+            [expr {$origin_y(vitsar_bootstrap) + $y - 0.1}]
+    }
+    foreach {pin net channel} $switch_ports {
+        track_label [string map [list @ $side] $pin] vitsar_bottom_switch $side $channel $net
+    }
+}
+track_label VDD vitsar_bootstrap P top VDD
+track_label VSS vitsar_bootstrap P top VSS
+track_label enable vitsar_bootstrap P bottom enable
+track_label VCM vitsar_bottom_switch P top VCM
+
+# WRITE
+select top cell
+file mkdir $out_dir
+gds write $out_dir/vitsar_sampler.gds
+drc check
+drc catchup
+puts "magic drc: [drc list count total]"
+quit -noprompt
