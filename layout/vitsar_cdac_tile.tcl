@@ -27,6 +27,11 @@ foreach plate $rows {
         box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
         magic::gencell sg13g2::cap_cmim c${plate}_$column w $unit l $unit \
             wmin 1.14 lmin 1.14 doports 0
+        # the kit draws no TopVia1 on a unit this small, so one 1.14 um contact is added
+        set center_x [expr {$x + $unit / 2.0 + 0.6}]
+        set center_y [expr {$y + $unit / 2.0 + 0.6}]
+        rect mimcc [expr {$center_x - 0.57}] [expr {$center_y - 0.57}] \
+            [expr {$center_x + 0.57}] [expr {$center_y + 0.57}]
     }
     set plate_x2 [expr {($columns - 1) * $pitch_x + $unit + 1.2}]
     rect metal5 0 $y $plate_x2 [expr {$y + $unit + 1.2}]
@@ -37,10 +42,11 @@ foreach plate $rows {
 }
 
 # COMMON TOP PLATE
-set x1 0.6
-set x2 [expr {($columns - 1) * $pitch_x + $unit + 0.6}]
-set y1 0.6
-set y2 [expr {([llength $rows] - 1) * $pitch_y + $unit + 0.6}]
+# edges on those of the kit's 1.64 um TopMetal1 squares
+set x1 [expr {0.6 + $unit / 2.0 - 0.82}]
+set x2 [expr {($columns - 1) * $pitch_x + 0.6 + $unit / 2.0 + 0.82}]
+set y1 $x1
+set y2 [expr {([llength $rows] - 1) * $pitch_y + 0.6 + $unit / 2.0 + 0.82}]
 rect metal6 $x1 $y1 $x2 $y2
 box [format %.3fum [expr {($x1 + $x2) / 2}]] [format %.3fum [expr {($y1 + $y2) / 2}]] \
     [format %.3fum [expr {($x1 + $x2) / 2}]] [format %.3fum [expr {($y1 + $y2) / 2}]]
