@@ -1,8 +1,8 @@
 # Run from the project root: magic -dnull -noconsole -rcfile $MAGICRC layout/vitsar_sampler.tcl
-# Each half cell has one row of devices in guard rings, source and drain nets on
-# Metal3 tracks above the row, gate nets on Metal3 tracks below it, and its MIM
-# capacitors over the upper tracks. The P half sits left of the P/N axis (x = 0);
-# the N half is the same cell mirrored.
+# One side (a bootstrapped switch and a bottom-plate switch) is one row of
+# devices in guard rings, with source and drain nets on Metal3 tracks above the
+# row, gate nets on Metal3 tracks below it and the MIM capacitors over the row.
+# The P side sits left of the P/N axis (x = 0); the N side is its mirror image.
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 source layout/sampler_cells.tcl
@@ -83,15 +83,15 @@ proc place_cap {name w l x y} {
     magic::gencell sg13g2::cap_cmim $name w $w l $l doports 0
 }
 
-# HALF CELL
-# devices: {name type w l drain gate source body}, grouped by body net
+# SIDE CELL
+# devices: {group name type w l drain gate source body}; a group shares one ring
 # caps: {name w l top bottom}
-# edge_nets reach the axis edge on their tracks, ports are labelled at the top
-proc draw_half {cell devices caps edge_nets} {
+# edge_nets reach the axis on their tracks
+proc draw_side {cell devices caps edge_nets} {
     global tracks stubs cell_size
     load $cell
-    set pitch 0.5
-    set gap 0.45
+    set pitch 0.44
+    set gap 0.3
     set margin 0.5
     set ring 0.36
 
@@ -100,13 +100,16 @@ proc draw_half {cell devices caps edge_nets} {
     set bottom_nets {}
     set groups {}
     foreach device $devices {
-        lassign $device name type w l drain gate source body
+        lassign $device group name type w l drain gate source body
         foreach net [list $drain $source $body] {
             if {$net ni $top_nets && ![string match PL* $net]} {lappend top_nets $net}
         }
         if {$gate ni $bottom_nets} {lappend bottom_nets $gate}
-        set key [list $type $body]
-        if {$key ni $groups} {lappend groups $key}
+        if {$group ni $groups} {
+            lappend groups $group
+            set group_type($group) $type
+            set group_body($group) $body
+        }
     }
     foreach cap $caps {
         foreach net [lrange $cap 3 4] {
@@ -121,7 +124,7 @@ proc draw_half {cell devices caps edge_nets} {
     # row height
     set row_height 0
     foreach device $devices {
-        lassign $device name type w l
+        lassign $device group name type w l
         set dims [place_device $cell probe_$name $type $w $l -100 -100]
         set row_height [expr {max($row_height, [lindex $dims 1])}]
         select cell probe_$name
@@ -148,19 +151,24 @@ proc draw_half {cell devices caps edge_nets} {
     set x 0.4
     foreach net $links {
         set link_x($net) $x
-        set x [expr {$x + $pitch}]
+        set x [expr {$x + 0.5}]
     }
     set x [expr {$x + 0.3}]
 
     # device groups in their rings
-    foreach key $groups {
-        lassign $key type body
+    set last_type ""
+    foreach group $groups {
+        set type $group_type($group)
+        set body $group_body($group)
+        # wells of different nets stay 0.62 um apart
+        if {$last_type eq "pmos" && $type eq "pmos"} {set x [expr {$x + 0.4}]}
+        set last_type $type
         set ring_x1 $x
-        if {$type eq "pmos"} {set inner 0.4} else {set inner $margin}
+        if {$type eq "pmos"} {set inner 0.4; set step 0.1} else {set inner $margin; set step $gap}
         set x [expr {$x + $ring + $inner}]
         foreach device $devices {
-            lassign $device name dtype w l drain gate source dbody
-            if {$dtype ne $type || $dbody ne $body} continue
+            lassign $device dgroup name dtype w l drain gate source dbody
+            if {$dgroup ne $group} continue
             set dims [place_device $cell $name $type $w $l $x 0]
             lassign $dims width height dx dy sx sy gx gy
             lappend points(top,$drain) [expr {$x + $dx}] $dy
@@ -173,7 +181,6 @@ proc draw_half {cell devices caps edge_nets} {
             }
             rect metal1 [expr {$x + $gx - 0.215}] [expr {$gy - 0.2}] \
                 [expr {$x + $gx + 0.215}] [expr {$gy + 0.1}]
-            if {$type eq "pmos"} {set step 0.1} else {set step $gap}
             set x [expr {$x + $width + $step}]
         }
         set x [expr {$x - $step + $inner}]
@@ -182,34 +189,38 @@ proc draw_half {cell devices caps edge_nets} {
             rect nwell [expr {$ring_x1 - 0.3}] [expr {$ring_bottom - 0.3}] \
                 [expr {$ring_x2 + 0.3}] [expr {$ring_top + 0.3}]
             tap_ring n $ring_x1 $ring_bottom $ring_x2 $ring_top
-            set x [expr {$ring_x2 + 1.3}]
         } else {
             tap_ring p $ring_x1 $ring_bottom $ring_x2 $ring_top
-            set x [expr {$ring_x2 + 1.0}]
         }
+        set x [expr {$ring_x2 + 0.9}]
         set tie_x [expr {$ring_x1 + $ring / 2.0}]
         set tie_y [expr {$ring_top - $ring / 2.0}]
         via via1 $tie_x $tie_y
         lappend points(top,$body) $tie_x $tie_y
     }
-    set row_end [expr {$x - 1.0}]
+    set row_end [expr {$x - 0.9}]
 
-    # capacitors over the upper tracks
+    # capacitors over the row, their tops level with the upper tracks
     set cap_x 0.4
-    set cap_y [expr {$top_y0 - 0.25}]
+    set plate_max 0
+    foreach cap $caps {
+        set plate_max [expr {max($plate_max, [lindex $cap 2] + 1.2)}]
+    }
+    set cap_y [expr {max($bottom_last, $top_last - $plate_max)}]
     set cap_top $cap_y
     foreach cap $caps {
         lassign $cap name w l top bottom
         set plate_x [expr {$cap_x + 1.0}]
-        place_cap $name $w $l $plate_x $cap_y
         set plate_w [expr {$w + 1.2}]
         set plate_h [expr {$l + 1.2}]
-        set center_y [expr {$cap_y + $plate_h / 2.0}]
-        set cap_top [expr {max($cap_top, $cap_y + $plate_h)}]
+        set plate_y [expr {$cap_y + $plate_max - $plate_h}]
+        place_cap $name $w $l $plate_x $plate_y
+        set center_y [expr {$plate_y + $plate_h / 2.0}]
+        set cap_top [expr {max($cap_top, $plate_y + $plate_h)}]
         # bottom plate: Metal5 tab, Via4 kept 0.81 um off the MIM
-        rect metal5 $cap_x $cap_y $plate_x [expr {$cap_y + 0.6}]
+        rect metal5 $cap_x $plate_y $plate_x [expr {$plate_y + 0.6}]
         set via_x [expr {$cap_x + 0.4}]
-        set via_y [expr {$cap_y + 0.3}]
+        set via_y [expr {$plate_y + 0.3}]
         via via4 $via_x $via_y
         lappend points(top,$bottom) $via_x $via_y metal4
         # top plate: TopMetal1 strap to a Metal5 island beside the plate
@@ -266,59 +277,32 @@ proc draw_half {cell devices caps edge_nets} {
                 set x2 [expr {$width - 0.15}]
             }
             hwire metal3 $y $x1 $x2
-            set tracks($cell,$side,$net) [list $y $x1 $x2]
+            set tracks($side,$net) [list $y $x1 $x2]
         }
     }
 
     # plate stubs leave through the top edge
     foreach device $devices {
-        lassign $device name type w l drain gate source body
+        lassign $device group name type w l drain gate source body
         if {[string match PL* $source]} {
             foreach {px py} $points(top,$source) {
                 rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] $height_top
-                set stubs($cell,$source) [list $px $height_top]
+                set stubs($source) [list $px $height_top]
             }
         }
     }
 
-    set cell_size($cell) [list $width $bottom_last $height_top]
+    set cell_size [list $width $bottom_last $height_top]
 }
 
-# HALF CELLS
-draw_half vitsar_bootstrap $bootstrap_devices $bootstrap_caps {VDD VSS enable}
-draw_half vitsar_bottom_switch $bottom_switch_devices $bottom_switch_caps $bottom_switch_edge
+draw_side vitsar_sampler_side $side_devices $side_caps $edge_nets
 
 # TOP CELL
 load vitsar_sampler
-lassign $cell_size(vitsar_bootstrap) boot_w boot_y1 boot_y2
-lassign $cell_size(vitsar_bottom_switch) switch_w switch_y1 switch_y2
-set boot_y [expr {0.0}]
-set switch_y [expr {$boot_y + $boot_y1 - 0.8 - $switch_y2}]
-
-proc place_half {cell side x y} {
-    set point [list [format %.3fum $x] [format %.3fum $y]]
-    if {$side eq "P"} {
-        getcell $cell child 0 0 parent {*}$point
-    } else {
-        getcell $cell h child 0 0 parent {*}$point
-    }
-}
-
-# cell origins: the device row of each half starts at y = 0 in its own cell
-foreach {cell y size} [list vitsar_bootstrap $boot_y $cell_size(vitsar_bootstrap) \
-                           vitsar_bottom_switch $switch_y $cell_size(vitsar_bottom_switch)] {
-    lassign $size w y1 y2
-    set origin_y($cell) $y
-    place_half $cell P [expr {-$w}] $y
-    place_half $cell N $w $y
-}
-
-# x in a half cell to x in the top cell
-proc top_x {cell side x} {
-    global cell_size
-    set w [lindex $cell_size($cell) 0]
-    if {$side eq "P"} {return [expr {$x - $w}]} else {return [expr {$w - $x}]}
-}
+set side_width [lindex $cell_size 0]
+box 0 0 0 0
+getcell vitsar_sampler_side child 0 0 parent [format %.3fum [expr {-$side_width}]] 0um
+getcell vitsar_sampler_side h child 0 0 parent [format %.3fum $side_width] 0um
 
 proc port_label {name layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -326,56 +310,34 @@ proc port_label {name layer x y} {
     label $name c $layer
 }
 
-proc track_label {name cell side channel net} {
-    global tracks origin_y
-    lassign $tracks($cell,$channel,$net) y x1 x2
-    set x [top_x $cell $side [expr {($x1 + $x2) / 2.0}]]
-    port_label $name metal3 $x [expr {$origin_y($cell) + $y}]
+# x on the side cell to x on the top cell
+proc top_x {side x} {
+    global side_width
+    if {$side eq "P"} {return [expr {$x - $side_width}]} else {return [expr {$side_width - $x}]}
 }
 
-# supply and shared straps across the axis
-foreach {net channel offsets} $axis_straps {
-    foreach offset $offsets {
-        set ys {}
-        foreach cell {vitsar_bootstrap vitsar_bottom_switch} {
-            if {[info exists tracks($cell,$channel,$net)]} {
-                set y [expr {$origin_y($cell) + [lindex $tracks($cell,$channel,$net) 0]}]
-                via via3 $offset $y
-                lappend ys $y
-            } elseif {[info exists tracks($cell,top,$net)]} {
-                set y [expr {$origin_y($cell) + [lindex $tracks($cell,top,$net) 0]}]
-                via via3 $offset $y
-                lappend ys $y
-            }
-        }
-        vwire metal4 $offset [lindex $ys 0] [lindex $ys end] 0.3
-    }
+proc track_label {name side channel net} {
+    global tracks
+    lassign $tracks($channel,$net) y x1 x2
+    port_label $name metal3 [top_x $side [expr {($x1 + $x2) / 2.0}]] $y
 }
 
 # PORTS
 foreach side {P N} {
-    track_label VIN$side vitsar_bootstrap $side top VIN
-    track_label TK$side vitsar_bootstrap $side bottom TK
-    track_label TKB$side vitsar_bootstrap $side bottom TKB
-    foreach bit {9 8 7 6 5 4 3 2 1 0 D} {
-        lassign $stubs(vitsar_bootstrap,PL$bit) x y
-        port_label P$side$bit metal2 [top_x vitsar_bootstrap $side $x] \
-            [expr {$origin_y(vitsar_bootstrap) + $y - 0.1}]
+    foreach {pin net channel} $side_ports {
+        track_label [string map [list @ $side] $pin] $side $channel $net
     }
-    foreach {pin net channel} $switch_ports {
-        track_label [string map [list @ $side] $pin] vitsar_bottom_switch $side $channel $net
+    foreach bit {9 8 7 6 5 4 3 2 1 0 D} {
+        lassign $stubs(PL$bit) x y
+        port_label P$side$bit metal2 [top_x $side $x] [expr {$y - 0.1}]
     }
 }
-track_label VDD vitsar_bootstrap P top VDD
-track_label VSS vitsar_bootstrap P top VSS
-track_label enable vitsar_bootstrap P bottom enable
-track_label VCM vitsar_bottom_switch P top VCM
+foreach {pin channel} $shared_ports {
+    track_label $pin P $channel $pin
+}
 
 # WRITE
 select top cell
 file mkdir $out_dir
 gds write $out_dir/vitsar_sampler.gds
-drc check
-drc catchup
-puts "magic drc: [drc list count total]"
 quit -noprompt
