@@ -125,8 +125,8 @@ proc draw_side {cell devices caps edge_nets} {
     set row_height 0
     foreach device $devices {
         lassign $device group name type w l
-        set dims [place_device $cell probe_$name $type $w $l -100 -100]
-        set row_height [expr {max($row_height, [lindex $dims 1])}]
+        set dims($name) [place_device $cell probe_$name $type $w $l -100 -100]
+        set row_height [expr {max($row_height, [lindex $dims($name) 1])}]
         select cell probe_$name
         delete
     }
@@ -147,30 +147,85 @@ proc draw_side {cell devices caps edge_nets} {
     }
     set bottom_last [expr {$bottom_y0 - ($index - 1) * $pitch}]
 
-    # links between the channels at the outer edge
-    set x 0.4
-    foreach net $links {
-        set link_x($net) $x
-        set x [expr {$x + 0.5}]
+    # Links between the channels go into the gap between rings nearest to the
+    # pins of their net, to keep the tracks short. A first pass without links
+    # finds the pins.
+    foreach pass {estimate draw} {
+        set x 0.8
+        set gap_index 0
+        set gap_x {}
+        set last_type ""
+        foreach group $groups {
+            set type $group_type($group)
+            if {$pass eq "draw"} {
+                foreach net $links {
+                    if {$link_gap($net) == $gap_index} {
+                        set link_x($net) [expr {$x - 0.35}]
+                        set x [expr {$x + 0.5}]
+                    }
+                }
+            }
+            lappend gap_x $x
+            incr gap_index
+            # wells of different nets stay 0.62 um apart
+            if {$last_type eq "pmos" && $type eq "pmos"} {set x [expr {$x + 0.4}]}
+            set last_type $type
+            set ring_x1($group) $x
+            if {$type eq "pmos"} {set inner 0.4; set step 0.1} else {set inner $margin; set step $gap}
+            set x [expr {$x + $ring + $inner}]
+            foreach device $devices {
+                lassign $device dgroup name
+                if {$dgroup ne $group} continue
+                set device_x($name) $x
+                set x [expr {$x + [lindex $dims($name) 0] + $step}]
+            }
+            set x [expr {$x - $step + $inner + $ring}]
+            set ring_x2($group) $x
+            set x [expr {$x + 0.9}]
+        }
+        if {$pass eq "draw"} {
+            foreach net $links {
+                if {$link_gap($net) == $gap_index} {
+                    set link_x($net) [expr {$x - 0.35}]
+                    set x [expr {$x + 0.5}]
+                }
+            }
+        }
+        lappend gap_x $x
+        set row_end [expr {$x - 0.9}]
+        if {$pass eq "estimate"} {
+            foreach net $links {
+                set sum 0.0
+                set count 0
+                foreach device $devices {
+                    lassign $device group name type w l drain gate source body
+                    if {$net in [list $drain $gate $source]} {
+                        set sum [expr {$sum + $device_x($name)}]
+                        incr count
+                    }
+                }
+                set center [expr {$sum / $count}]
+                set best 0
+                for {set i 0} {$i < [llength $gap_x]} {incr i} {
+                    if {abs([lindex $gap_x $i] - $center) < abs([lindex $gap_x $best] - $center)} {
+                        set best $i
+                    }
+                }
+                set link_gap($net) $best
+            }
+        }
     }
-    set x [expr {$x + 0.3}]
 
     # device groups in their rings
-    set last_type ""
     foreach group $groups {
         set type $group_type($group)
         set body $group_body($group)
-        # wells of different nets stay 0.62 um apart
-        if {$last_type eq "pmos" && $type eq "pmos"} {set x [expr {$x + 0.4}]}
-        set last_type $type
-        set ring_x1 $x
-        if {$type eq "pmos"} {set inner 0.4; set step 0.1} else {set inner $margin; set step $gap}
-        set x [expr {$x + $ring + $inner}]
         foreach device $devices {
             lassign $device dgroup name dtype w l drain gate source dbody
             if {$dgroup ne $group} continue
-            set dims [place_device $cell $name $type $w $l $x 0]
-            lassign $dims width height dx dy sx sy gx gy
+            set x $device_x($name)
+            set dims($name) [place_device $cell $name $type $w $l $x 0]
+            lassign $dims($name) width height dx dy sx sy gx gy
             lappend points(top,$drain) [expr {$x + $dx}] $dy
             lappend points(top,$source) [expr {$x + $sx}] $sy
             lappend points(bottom,$gate) [expr {$x + $gx}] $gy
@@ -181,24 +236,21 @@ proc draw_side {cell devices caps edge_nets} {
             }
             rect metal1 [expr {$x + $gx - 0.215}] [expr {$gy - 0.2}] \
                 [expr {$x + $gx + 0.215}] [expr {$gy + 0.1}]
-            set x [expr {$x + $width + $step}]
         }
-        set x [expr {$x - $step + $inner}]
-        set ring_x2 [expr {$x + $ring}]
+        set x1 $ring_x1($group)
+        set x2 $ring_x2($group)
         if {$type eq "pmos"} {
-            rect nwell [expr {$ring_x1 - 0.3}] [expr {$ring_bottom - 0.3}] \
-                [expr {$ring_x2 + 0.3}] [expr {$ring_top + 0.3}]
-            tap_ring n $ring_x1 $ring_bottom $ring_x2 $ring_top
+            rect nwell [expr {$x1 - 0.3}] [expr {$ring_bottom - 0.3}] \
+                [expr {$x2 + 0.3}] [expr {$ring_top + 0.3}]
+            tap_ring n $x1 $ring_bottom $x2 $ring_top
         } else {
-            tap_ring p $ring_x1 $ring_bottom $ring_x2 $ring_top
+            tap_ring p $x1 $ring_bottom $x2 $ring_top
         }
-        set x [expr {$ring_x2 + 0.9}]
-        set tie_x [expr {$ring_x1 + $ring / 2.0}]
+        set tie_x [expr {$x1 + $ring / 2.0}]
         set tie_y [expr {$ring_top - $ring / 2.0}]
         via via1 $tie_x $tie_y
         lappend points(top,$body) $tie_x $tie_y
     }
-    set row_end [expr {$x - 0.9}]
 
     # capacitors over the row, their tops level with the upper tracks
     set cap_x 0.4
