@@ -9,7 +9,7 @@ CELLS := vitsar_bootstrap vitsar_bottom_switch vitsar_switch_driver \
          vitsar_dac_driver vitsar_comparator vitsar_vcm
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl sim test blocks layout supply-sweep crossings clean
+.PHONY: all netlists rtl sim test blocks layout snapshot supply-sweep crossings clean
 
 all: $(VENV)/installed netlists rtl
 
@@ -60,6 +60,10 @@ build/netlists/vitsar_sampler_lvs.spice: build/netlists/vitsar_bootstrap.spice \
 
 build/netlists/vitsar_cdac_tile_lvs.spice: spice/vitsar_cdac_tile.spice
 	cp $< $@
+
+# the committed picture of the core, remade by hand after a layout change
+snapshot: build/layout/vitsar_sampler.gds layout/snapshot.py
+	$(PYTHON) layout/snapshot.py $< doc/vitsar_sampler.png 1400
 
 # SEQUENCER
 rtl: build/rtl/vitsar_seq.vvp
