@@ -34,6 +34,7 @@ spice/vitsar_cdac.spice: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py > $@.tmp && mv $@.tmp $@
 
 # LAYOUT
+# Magic exits with 0 after an error in a script, so its log is searched too.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
@@ -42,14 +43,18 @@ layout: build/layout/vitsar_sampler.gds build/layout/vitsar_cdac_tile.gds \
 
 build/layout/vitsar_sampler.gds: layout/vitsar_sampler.tcl layout/sampler_cells.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) layout/vitsar_sampler.tcl > build/layout/vitsar_sampler.log 2>&1 || \
 	  { tail -20 build/layout/vitsar_sampler.log; exit 1; }
+	@! grep -A3 '^Error parsing' build/layout/vitsar_sampler.log
 	@test -s $@
 
 build/layout/vitsar_cdac_tile.gds: layout/vitsar_cdac_tile.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) layout/vitsar_cdac_tile.tcl > build/layout/vitsar_cdac_tile.log 2>&1 || \
 	  { tail -20 build/layout/vitsar_cdac_tile.log; exit 1; }
+	@! grep -A3 '^Error parsing' build/layout/vitsar_cdac_tile.log
 	@test -s $@
 
 # The drawn core is compared against its children's netlists. Estimated wire

@@ -134,19 +134,6 @@ proc draw_side {cell devices caps edge_nets} {
     set ring_top [expr {$row_height + $margin + $ring}]
     set top_y0 [expr {$ring_top + 0.45}]
     set bottom_y0 [expr {$ring_bottom - 0.45}]
-    set index 0
-    foreach net $top_nets {
-        set track_y(top,$net) [expr {$top_y0 + $index * $pitch}]
-        incr index
-    }
-    set top_last [expr {$top_y0 + ($index - 1) * $pitch}]
-    set index 0
-    foreach net $bottom_nets {
-        set track_y(bottom,$net) [expr {$bottom_y0 - $index * $pitch}]
-        incr index
-    }
-    set bottom_last [expr {$bottom_y0 - ($index - 1) * $pitch}]
-
     # Links between the channels go into the gap between rings nearest to the
     # pins of their net, to keep the tracks short. A first pass without links
     # finds the pins.
@@ -252,44 +239,86 @@ proc draw_side {cell devices caps edge_nets} {
         lappend points(top,$body) $tie_x $tie_y
     }
 
-    # capacitors over the row, their tops level with the upper tracks
+    # capacitor columns along the outer end
     set cap_x 0.4
     set plate_max 0
     foreach cap $caps {
-        set plate_max [expr {max($plate_max, [lindex $cap 2] + 1.2)}]
+        lassign $cap name w l top bottom
+        set plate_max [expr {max($plate_max, $l + 1.2)}]
+        set plate_x($name) [expr {$cap_x + 1.0}]
+        set island_x($name) [expr {$plate_x($name) + $w + 1.2 + 0.65 + 0.31}]
+        lappend reach(top,$bottom) [expr {$cap_x + 0.4}]
+        lappend reach(top,$top) $island_x($name)
+        set cap_x [expr {$island_x($name) + 0.96}]
     }
+    set width [expr {max($row_end, $cap_x - 0.3) + 0.5}]
+
+    # Tracks are shared by nets whose spans are 1.2 um apart or more, filled
+    # from the row outwards in the order of their left ends.
+    foreach side {top bottom} {
+        if {$side eq "top"} {set nets $top_nets} else {set nets $bottom_nets}
+        set spans {}
+        foreach net $nets {
+            set xs {}
+            if {[info exists points($side,$net)]} {
+                foreach {px py} $points($side,$net) {lappend xs $px}
+            }
+            if {[info exists reach($side,$net)]} {set xs [concat $xs $reach($side,$net)]}
+            if {$net in $links} {lappend xs $link_x($net)}
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            if {$net in $edge_nets} {set x2 [expr {$width - 0.15}]}
+            set span($side,$net) [list $x1 $x2]
+            lappend spans [list $net $x1 $x2]
+        }
+        set ends {}
+        foreach item [lsort -real -index 1 $spans] {
+            lassign $item net x1 x2
+            set index 0
+            while {$index < [llength $ends] && [lindex $ends $index] + 1.2 > $x1} {incr index}
+            if {$index == [llength $ends]} {lappend ends $x2} else {lset ends $index $x2}
+            if {$side eq "top"} {
+                set track_y(top,$net) [expr {$ring_top + 0.45 + $index * $pitch}]
+            } else {
+                set track_y(bottom,$net) [expr {$ring_bottom - 0.45 - $index * $pitch}]
+            }
+        }
+        set track_count($side) [llength $ends]
+    }
+    set top_last [expr {$ring_top + 0.45 + ($track_count(top) - 1) * $pitch}]
+    set bottom_last [expr {$ring_bottom - 0.45 - ($track_count(bottom) - 1) * $pitch}]
+
+    # capacitors over the row, their tops level with the upper tracks
     set cap_y [expr {max($bottom_last, $top_last - $plate_max)}]
     set cap_top $cap_y
     foreach cap $caps {
         lassign $cap name w l top bottom
-        set plate_x [expr {$cap_x + 1.0}]
         set plate_w [expr {$w + 1.2}]
         set plate_h [expr {$l + 1.2}]
         set plate_y [expr {$cap_y + $plate_max - $plate_h}]
-        place_cap $name $w $l $plate_x $plate_y
+        place_cap $name $w $l $plate_x($name) $plate_y
         set center_y [expr {$plate_y + $plate_h / 2.0}]
         set cap_top [expr {max($cap_top, $plate_y + $plate_h)}]
         # bottom plate: Metal5 tab, Via4 kept 0.81 um off the MIM
-        rect metal5 $cap_x $plate_y $plate_x [expr {$plate_y + 0.6}]
-        set via_x [expr {$cap_x + 0.4}]
+        set tab_x [expr {$plate_x($name) - 1.0}]
+        rect metal5 $tab_x $plate_y $plate_x($name) [expr {$plate_y + 0.6}]
+        set via_x [expr {$tab_x + 0.4}]
         set via_y [expr {$plate_y + 0.3}]
         via via4 $via_x $via_y
         lappend points(top,$bottom) $via_x $via_y metal4
         # top plate: TopMetal1 strap to a Metal5 island beside the plate
-        set island_x [expr {$plate_x + $plate_w + 0.65 + 0.31}]
-        set strap_x1 [expr {$plate_x + 0.6 + $w / 2.0}]
+        set island $island_x($name)
+        set strap_x1 [expr {$plate_x($name) + 0.6 + $w / 2.0}]
         set strap_h [expr {max(1.64, $l - 0.4)}]
         rect metal6 $strap_x1 [expr {$center_y - $strap_h / 2.0}] \
-            [expr {$island_x + 0.63}] [expr {$center_y + $strap_h / 2.0}]
-        rect metal5 [expr {$island_x - 0.31}] [expr {$center_y - 0.31}] \
-            [expr {$island_x + 0.31}] [expr {$center_y + 0.31}]
-        rect via5 [expr {$island_x - 0.31}] [expr {$center_y - 0.31}] \
-            [expr {$island_x + 0.31}] [expr {$center_y + 0.31}]
-        via via4 $island_x $center_y
-        lappend points(top,$top) $island_x $center_y metal4
-        set cap_x [expr {$island_x + 0.96}]
+            [expr {$island + 0.63}] [expr {$center_y + $strap_h / 2.0}]
+        rect metal5 [expr {$island - 0.31}] [expr {$center_y - 0.31}] \
+            [expr {$island + 0.31}] [expr {$center_y + 0.31}]
+        rect via5 [expr {$island - 0.31}] [expr {$center_y - 0.31}] \
+            [expr {$island + 0.31}] [expr {$center_y + 0.31}]
+        via via4 $island $center_y
+        lappend points(top,$top) $island $center_y metal4
     }
-    set width [expr {max($row_end, $cap_x - 0.3) + 0.5}]
     set height_top [expr {max($top_last + 0.4, $cap_top + 0.3)}]
 
     # stubs and tracks
@@ -323,11 +352,7 @@ proc draw_side {cell devices caps edge_nets} {
                     vwire metal2 $link_x($net) $track_y(bottom,$net) $y
                 }
             }
-            set x1 [tcl::mathfunc::min {*}$xs]
-            set x2 [tcl::mathfunc::max {*}$xs]
-            if {$net in $edge_nets} {
-                set x2 [expr {$width - 0.15}]
-            }
+            lassign $span($side,$net) x1 x2
             hwire metal3 $y $x1 $x2
             set tracks($side,$net) [list $y $x1 $x2]
         }
