@@ -1,12 +1,50 @@
 # DEVICES OF ONE SIDE
-# group name type w l drain gate source body, as in the schematics; the
-# bottom-plate switch nets carry their own names (X, VCM, ON, ONB, mid, well)
-set side_devices {
-    {switch_well MP1  pmos 1.5  0.3  X             ONB          VCM             well}
-    {switch_vdd  MPW  pmos 0.3  0.13 VDD           ON           well            VDD}
-    {switch_n    MN1  nmos 0.3  0.15 X             ON           mid             VSS}
-    {switch_n    MN2  nmos 0.3  0.15 mid           ON           VCM             VSS}
-    {switch_n    MNW  nmos 0.3  0.13 well          ON           VCM             VSS}
+# group name type w l drain gate source body, as in the schematics; the inner
+# nets of the bottom-plate switch take an s in front, to keep them apart from
+# the bootstrap's
+set bottom_devices {
+    {switch_well SMP1  pmos 0.65 0.3  VCM           ONB          X             swell}
+    {settle_vdd  SMPW  pmos 0.3  0.13 swell         ON           VDD           VDD}
+    {settle_vdd  SMGP1 pmos 0.3  0.13 shelp         ONB          VDD           VDD}
+    {settle_vdd  SMGP2 pmos 0.3  0.13 shelp         enable       VDD           VDD}
+    {settle_vdd  SM4H  pmos 0.15 0.13 scascode      shold_late   VDD           VDD}
+    {settle_vdd  SMEP  pmos 0.3  0.13 senable_b     enable       VDD           VDD}
+    {settle_vdd  SMOP1 pmos 0.3  0.13 sson_mid      senable_b    VDD           VDD}
+    {settle_vdd  SMOP2 pmos 0.3  0.13 sson          SEB          sson_mid      VDD}
+    {settle_vdd  SMHP1 pmos 0.3  0.13 shold_early   SE           VDD           VDD}
+    {settle_vdd  SMHP2 pmos 0.3  0.13 shold_early   enable       VDD           VDD}
+    {settle_vdd  SMLR  pmos 0.15 0.13 slate_high    VSS          VDD           VDD}
+    {settle_vdd  SMLP1 pmos 0.15 0.13 shold_late    SE           slate_high    VDD}
+    {settle_vdd  SMLP2 pmos 0.15 0.13 shold_late    enable       slate_high    VDD}
+    {settle_y    SM3   pmos 0.15 0.13 sSY           sSG          VDD           sSY}
+    {settle_y    SM6   pmos 0.3  0.13 sSG           sm6_gate     sSY           sSY}
+    {settle_y    SM6U  pmos 0.15 0.13 sm6_gate      sSG          sSY           sSY}
+    {switch_n    SMNW  nmos 0.3  0.13 swell         ON           VCM           VSS}
+    {switch_n    SMH1  nmos 0.15 0.13 X             shelp        shelp_a       VSS}
+    {switch_n    SMH2  nmos 0.15 0.13 shelp_a       shelp        shelp_b       VSS}
+    {switch_n    SMH3  nmos 0.15 0.13 shelp_b       shelp        VCM           VSS}
+    {switch_n    SMS1  nmos 0.15 0.13 X             sSG          sstack_a      VSS}
+    {switch_n    SMS2  nmos 0.15 0.13 sstack_a      sSG          sstack_b      VSS}
+    {switch_n    SMS3  nmos 0.15 0.13 sstack_b      sSG          VCM           VSS}
+    {settle_n    SMGN1 nmos 0.3  0.13 shelp         ONB          shelp_mid     VSS}
+    {settle_n    SMGN2 nmos 0.3  0.13 shelp_mid     enable       VSS           VSS}
+    {settle_n    SM5   nmos 0.15 0.13 sm6_gate      sson         sSB           VSS}
+    {settle_n    SM7   nmos 0.15 0.13 sm6_gate      sSG          sSB           VSS}
+    {settle_n    SM8   nmos 0.3  0.13 sSB           sSG          VCM           VSS}
+    {settle_n    SM9   nmos 0.3  0.13 sSB           shold_early  VSS           VSS}
+    {settle_n    SM4C  nmos 0.3  0.13 sSG           VDD          scascode      VSS}
+    {settle_n    SM4   nmos 0.15 0.13 scascode      shold_late   VSS           VSS}
+    {settle_n    SMEN  nmos 0.15 0.13 senable_b     enable       VSS           VSS}
+    {settle_n    SMON1 nmos 0.15 0.13 sson          SEB          VSS           VSS}
+    {settle_n    SMON2 nmos 0.15 0.13 sson          senable_b    VSS           VSS}
+    {settle_n    SMHN1 nmos 0.15 0.13 shold_early   SE           searly_mid    VSS}
+    {settle_n    SMHN2 nmos 0.15 0.13 searly_mid    enable       searly_low    VSS}
+    {settle_n    SMHR  nmos 0.15 0.13 searly_low    VDD          VSS           VSS}
+    {settle_n    SMLN1 nmos 0.3  0.13 shold_late    SE           slate_mid     VSS}
+    {settle_n    SMLN2 nmos 0.3  0.13 slate_mid     enable       VSS           VSS}
+}
+
+set boot_devices {
     {boot_vdd    M4H  pmos 0.5  0.13 cascode       hold_late    VDD             VDD}
     {boot_vdd    MKP  pmos 0.15 0.13 hold_early    TK           VDD             VDD}
     {boot_vdd    MHR  pmos 0.15 2.0  late_mid      VSS          VDD             VDD}
@@ -46,7 +84,13 @@ set side_devices {
 }
 
 # name w l top bottom
-set side_caps {
+set bottom_caps {
+    {SCB   5.0  5.0 sSY          sSB}
+    {SCHE  2.0  2.0 shold_early  VSS}
+    {SCHL  2.0  2.0 shold_late   VSS}
+}
+
+set boot_caps {
     {CB  10.0 10.0 Y          bottom}
     {CM6  2.5  2.5 m6_gate    Y}
     {CHE  3.0  3.0 hold_early VSS}
@@ -54,13 +98,18 @@ set side_caps {
     {CPU  3.0  3.0 pullup_mid VDD}
 }
 
-# nets shared by the two sides run to the axis
-set edge_nets {VDD VSS VCM enable}
+# rows of one side, from the top: cell, devices, capacitors and the nets
+# that run to the axis
+set rows {
+    vitsar_sampler_boot   boot_devices   boot_caps   {VDD VSS enable}
+    vitsar_sampler_switch bottom_devices bottom_caps {VDD VSS VCM enable}
+}
 
 # PORTS
-# pin, net, channel; @ stands for the side
+# pin, net, channel; @ stands for the side; each is labelled in the first row
+# that holds its net
 set side_ports {
     VIN@ VIN top   TK@ TK bottom   TKB@ TKB bottom
-    X@ X top   ON@ ON bottom   ONB@ ONB bottom
+    X@ X top   ON@ ON bottom   ONB@ ONB bottom   SE@ SE bottom   SEB@ SEB bottom
 }
 set shared_ports {VDD top VSS top VCM top enable bottom}

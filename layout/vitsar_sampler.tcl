@@ -1,8 +1,9 @@
 # Run from the project root: magic -dnull -noconsole -rcfile $MAGICRC layout/vitsar_sampler.tcl
-# One side (a bootstrapped switch and a bottom-plate switch) is one row of
-# devices in guard rings, with source and drain nets on Metal3 tracks above the
-# row, gate nets on Metal3 tracks below it and the MIM capacitors over the row.
-# The P side sits left of the P/N axis (x = 0); the N side is its mirror image.
+# Each side has two rows, the bootstrapped switch on top (its plate stubs leave
+# through the top edge) and the bottom-plate switch below it. A row holds its
+# devices in guard rings, with source and drain nets on Metal3 tracks above it,
+# gate nets on Metal3 tracks below it and the MIM capacitors over it. The P side
+# sits left of the P/N axis (x = 0); the N side is its mirror image.
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 source layout/sampler_cells.tcl
@@ -90,6 +91,7 @@ proc place_cap {name w l x y} {
 proc draw_side {cell devices caps edge_nets} {
     global tracks stubs cell_size
     load $cell
+    set tracks($cell) {}
     set pitch 0.44
     set gap 0.3
     set margin 0.5
@@ -354,7 +356,7 @@ proc draw_side {cell devices caps edge_nets} {
             }
             lassign $span($side,$net) x1 x2
             hwire metal3 $y $x1 $x2
-            set tracks($side,$net) [list $y $x1 $x2]
+            dict set tracks($cell) $side,$net [list $y $x1 $x2]
         }
     }
 
@@ -369,17 +371,66 @@ proc draw_side {cell devices caps edge_nets} {
         }
     }
 
-    set cell_size [list $width $bottom_last $height_top]
+    set cell_size($cell) [list $width $bottom_last $height_top]
 }
 
-draw_side vitsar_sampler_side $side_devices $side_caps $edge_nets
+foreach {cell devices caps edge_nets} $rows {
+    draw_side $cell [set $devices] [set $caps] $edge_nets
+}
 
 # TOP CELL
+# rows stacked downwards, 1.2 um apart
 load vitsar_sampler
-set side_width [lindex $cell_size 0]
-box 0 0 0 0
-getcell vitsar_sampler_side child 0 0 parent [format %.3fum [expr {-$side_width}]] 0um
-getcell vitsar_sampler_side h child 0 0 parent [format %.3fum $side_width] 0um
+set y 0
+set last_bottom ""
+foreach {cell devices caps edge_nets} $rows {
+    lassign $cell_size($cell) width bottom top
+    if {$last_bottom ne ""} {set y [expr {$last_bottom - 1.3 - $top}]}
+    set row_y($cell) $y
+    set row_width($cell) $width
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum [expr {-$width}]] [format %.3fum $y]
+    getcell $cell h child 0 0 parent [format %.3fum $width] [format %.3fum $y]
+    set last_bottom [expr {$y + $bottom - 0.1}]
+}
+
+# x on a row to x on the top cell
+proc top_x {cell side x} {
+    global row_width
+    if {$side eq "P"} {return [expr {$x - $row_width($cell)}]} else {return [expr {$row_width($cell) - $x}]}
+}
+
+# the track of a net, in the first row that holds it: cell y x1 x2
+proc find_track {channel net} {
+    global rows tracks row_y
+    foreach {cell devices caps edge_nets} $rows {
+        if {[dict exists $tracks($cell) $channel,$net]} {
+            lassign [dict get $tracks($cell) $channel,$net] y x1 x2
+            return [list $cell [expr {$y + $row_y($cell)}] $x1 $x2]
+        }
+    }
+    error "no track for $net"
+}
+
+# Nets of both rows are joined by Metal4 straps beside the axis, on their upper
+# tracks where they have one.
+set offset 0.8
+foreach net {VDD VSS enable} {
+    set ys {}
+    foreach {cell devices caps edge_nets} $rows {
+        foreach channel {top bottom} {
+            if {[dict exists $tracks($cell) $channel,$net]} {
+                lappend ys [expr {[lindex [dict get $tracks($cell) $channel,$net] 0] + $row_y($cell)}]
+                break
+            }
+        }
+    }
+    foreach x [list [expr {-$offset}] $offset] {
+        vwire metal4 $x [lindex $ys 0] [lindex $ys 1]
+        foreach y $ys {via via3 $x $y}
+    }
+    set offset [expr {$offset + 0.6}]
+}
 
 proc port_label {name layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -387,16 +438,9 @@ proc port_label {name layer x y} {
     label $name c $layer
 }
 
-# x on the side cell to x on the top cell
-proc top_x {side x} {
-    global side_width
-    if {$side eq "P"} {return [expr {$x - $side_width}]} else {return [expr {$side_width - $x}]}
-}
-
 proc track_label {name side channel net} {
-    global tracks
-    lassign $tracks($channel,$net) y x1 x2
-    port_label $name metal3 [top_x $side [expr {($x1 + $x2) / 2.0}]] $y
+    lassign [find_track $channel $net] cell y x1 x2
+    port_label $name metal3 [top_x $cell $side [expr {($x1 + $x2) / 2.0}]] $y
 }
 
 # PORTS
@@ -406,7 +450,7 @@ foreach side {P N} {
     }
     foreach bit {9 8 7 6 5 4 3 2 1 0 D} {
         lassign $stubs(PL$bit) x y
-        port_label P$side$bit metal2 [top_x $side $x] [expr {$y - 0.1}]
+        port_label P$side$bit metal2 [top_x vitsar_sampler_boot $side $x] [expr {$y - 0.1}]
     }
 }
 foreach {pin channel} $shared_ports {
