@@ -6,16 +6,17 @@ set bottom_devices {
     {switch_well SMP1  pmos 0.65 0.3  VCM           ONB          X             swell}
     {settle_vdd  SMPW  pmos 0.3  0.13 swell         ON           VDD           VDD}
     {settle_vdd  SMGP1 pmos 0.3  0.13 shelp         ONB          VDD           VDD}
-    {settle_vdd  SMGP2 pmos 0.3  0.13 shelp         enable       VDD           VDD}
+    {settle_vdd  SMGP2 pmos 0.3  0.13 shelp         senable_i    VDD           VDD}
     {settle_vdd  SM4H  pmos 0.15 0.13 scascode      shold_late   VDD           VDD}
     {settle_vdd  SMEP  pmos 0.3  0.13 senable_b     enable       VDD           VDD}
+    {settle_vdd  SMIP  pmos 0.3  0.13 senable_i     senable_b    VDD           VDD}
     {settle_vdd  SMOP1 pmos 0.3  0.13 sson_mid      senable_b    VDD           VDD}
     {settle_vdd  SMOP2 pmos 0.3  0.13 sson          SEB          sson_mid      VDD}
     {settle_vdd  SMHP1 pmos 0.3  0.13 shold_early   SE           VDD           VDD}
-    {settle_vdd  SMHP2 pmos 0.3  0.13 shold_early   enable       VDD           VDD}
+    {settle_vdd  SMHP2 pmos 0.3  0.13 shold_early   senable_i    VDD           VDD}
     {settle_vdd  SMLR  pmos 0.15 0.13 slate_high    VSS          VDD           VDD}
     {settle_vdd  SMLP1 pmos 0.15 0.13 shold_late    SE           slate_high    VDD}
-    {settle_vdd  SMLP2 pmos 0.15 0.13 shold_late    enable       slate_high    VDD}
+    {settle_vdd  SMLP2 pmos 0.15 0.13 shold_late    senable_i    slate_high    VDD}
     {settle_y    SM3   pmos 0.15 0.13 sSY           sSG          VDD           sSY}
     {settle_y    SM6   pmos 0.3  0.13 sSG           sm6_gate     sSY           sSY}
     {settle_y    SM6U  pmos 0.15 0.13 sm6_gate      sSG          sSY           sSY}
@@ -27,21 +28,22 @@ set bottom_devices {
     {switch_n    SMS2  nmos 0.15 0.13 sstack_a      sSG          sstack_b      VSS}
     {switch_n    SMS3  nmos 0.15 0.13 sstack_b      sSG          VCM           VSS}
     {settle_n    SMGN1 nmos 0.3  0.13 shelp         ONB          shelp_mid     VSS}
-    {settle_n    SMGN2 nmos 0.3  0.13 shelp_mid     enable       VSS           VSS}
+    {settle_n    SMGN2 nmos 0.3  0.13 shelp_mid     senable_i    VSS           VSS}
     {settle_n    SM5   nmos 0.15 0.13 sm6_gate      sson         sSB           VSS}
     {settle_n    SM7   nmos 0.15 0.13 sm6_gate      sSG          sSB           VSS}
     {settle_n    SM8   nmos 0.3  0.13 sSB           sSG          VCM           VSS}
-    {settle_n    SM9   nmos 0.3  0.13 sSB           shold_early  VSS           VSS}
+    {settle_n    SM9   nmos 0.6  0.13 sSB           shold_early  VSS           VSS}
     {settle_n    SM4C  nmos 0.3  0.13 sSG           VDD          scascode      VSS}
     {settle_n    SM4   nmos 0.15 0.13 scascode      shold_late   VSS           VSS}
     {settle_n    SMEN  nmos 0.15 0.13 senable_b     enable       VSS           VSS}
+    {settle_n    SMIN  nmos 0.15 0.13 senable_i     senable_b    VSS           VSS}
     {settle_n    SMON1 nmos 0.15 0.13 sson          SEB          VSS           VSS}
     {settle_n    SMON2 nmos 0.15 0.13 sson          senable_b    VSS           VSS}
     {settle_n    SMHN1 nmos 0.15 0.13 shold_early   SE           searly_mid    VSS}
-    {settle_n    SMHN2 nmos 0.15 0.13 searly_mid    enable       searly_low    VSS}
+    {settle_n    SMHN2 nmos 0.15 0.13 searly_mid    senable_i    searly_low    VSS}
     {settle_n    SMHR  nmos 0.15 0.13 searly_low    VDD          VSS           VSS}
     {settle_n    SMLN1 nmos 0.3  0.13 shold_late    SE           slate_mid     VSS}
-    {settle_n    SMLN2 nmos 0.3  0.13 slate_mid     enable       VSS           VSS}
+    {settle_n    SMLN2 nmos 0.3  0.13 slate_mid     senable_i    VSS           VSS}
 }
 
 set boot_devices {
@@ -85,8 +87,15 @@ set boot_devices {
 
 # name w l top bottom
 set bottom_caps {
-    {SCB   5.0  5.0 sSY          sSB}
+    {SCGM  1.5  1.5 shelp_mid    VSS}
+    {SCB   6.0  6.0 sSY          sSB}
+    {SCM6  1.5  1.5 sm6_gate     sSY}
+    {SCEB  2.0  2.0 senable_b    VSS}
+    {SCSM  1.5  1.5 sson_mid     VDD}
+    {SCSON  2.0  2.0 sson         VSS}
+    {SCEM  1.5  1.5 searly_mid   VSS}
     {SCHE  2.0  2.0 shold_early  VSS}
+    {SCLM  1.5  1.5 slate_mid    VSS}
     {SCHL  2.0  2.0 shold_late   VSS}
 }
 

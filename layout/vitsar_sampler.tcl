@@ -81,7 +81,14 @@ proc place_device {cell name type w l x y} {
 
 proc place_cap {name w l x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::cap_cmim $name w $w l $l doports 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $l wmin 1.14 lmin 1.14 doports 0
+    # the kit draws no TopVia1 on a plate under 2 um, so one 1.14 um contact is added
+    if {$w < 2.0 || $l < 2.0} {
+        set center_x [expr {$x + $w / 2.0 + 0.6}]
+        set center_y [expr {$y + $l / 2.0 + 0.6}]
+        rect mimcc [expr {$center_x - 0.57}] [expr {$center_y - 0.57}] \
+            [expr {$center_x + 0.57}] [expr {$center_y + 0.57}]
+    }
 }
 
 # SIDE CELL
@@ -310,7 +317,7 @@ proc draw_side {cell devices caps edge_nets} {
         lappend points(top,$bottom) $via_x $via_y metal4
         # top plate: TopMetal1 strap to a Metal5 island beside the plate
         set island $island_x($name)
-        set strap_x1 [expr {$plate_x($name) + 0.6 + $w / 2.0}]
+        set strap_x1 [expr {$plate_x($name) + 0.6 + $w / 2.0 - 0.82}]
         set strap_h [expr {max(1.64, $l - 0.4)}]
         rect metal6 $strap_x1 [expr {$center_y - $strap_h / 2.0}] \
             [expr {$island + 0.63}] [expr {$center_y + $strap_h / 2.0}]
