@@ -102,6 +102,14 @@ C {sg13g2_pr/cap_cmim.sym} 2500 250 0 0 {name=CB model=cap_cmim w=10.0e-6 l=10.0
 C {lab_pin.sym} 2500 220 0 0 {name=l45 lab=Y}
 C {lab_pin.sym} 2500 280 0 0 {name=l46 lab=bottom}
 T {boost capacitor, about 150 fF; MIM top plate on Y} 2440 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CG model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 0 470 0 0 {name=l47 lab=G}
+C {lab_pin.sym} 0 530 0 0 {name=l48 lab=VSS}
+T {wire load of G across the 11 fingers} -60 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=CY model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 500 470 0 0 {name=l49 lab=Y}
+C {lab_pin.sym} 500 530 0 0 {name=l50 lab=VSS}
+T {wire load of Y} 440 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=M3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1020 530 0 1 {name=l51 lab=Y}
