@@ -106,15 +106,13 @@ CDAC driver
 - A long-channel sleep pull-down (0.15/1 um) leaked 4.4 times more at fast,
   because long sg13_lv devices have the lower threshold. It is two
   minimum-size devices in series.
-- Once the driver held its state in latches on D and dac_enable, its output
-  devices switched straight from the latch logic, and their gate edges
-  kicked an LSB plate (3.6 fF) by -112 to +173 mV at tt, at every D,
-  release and dac_enable edge. The gate-drain capacitance of a 2 um PMOS is
-  a sizable fraction of that plate. Small keepers now switch on two stages
-  before the output devices and off two stages after them, MPO is 1 um and
-  the output gates carry 8 fF. The kick is down to -15 to +35 mV and is now
-  set by the release of the keeper itself. Not fixed yet: a few mV needs
-  output devices scaled with the plate, or charge compensation.
+- Second cut. A driver that held its state in latches on D and dac_enable
+  from the instant enable fell grew to 94 devices, and its output gates
+  kicked an LSB plate by -112 to +173 mV at tt. The latches also raced the
+  sequencer's reset, which changes their data on their closing edge. The
+  sequencer now freezes the plate pattern itself until enable_late falls,
+  so the driver lost its enable and its sleep pull-down and is the first
+  cut's tri-state inverter again.
 
 Comparator
 ----------
@@ -181,9 +179,11 @@ Power-down
 - At dac_enable rising, the CDAC driver pulls its D = 0 plates down at once
   while its PMOS turns on late through the slow enable chain, and a
   released LSB plate that was driven low kicks to about -60 mV. Both were
-  seen on the whole analog top. The reworked driver turns both output
-  devices on from the same latch node, behind their keepers (see CDAC
-  driver).
+  seen on the whole analog top. Both output devices now take the buffered
+  dac_enable, so they turn on together. The whole array released at
+  0.95 V and driven to the MSB trial code on a floating X now kicks no
+  plate more than 13.7, 22.5 and 25.2 mV past a rail at slow, tt and fast
+  (dac_driver bench).
 - Enable alone does not discharge G while track is high. With enable
   falling in track and track held high, G stayed at 1.80 V for 1.5 us at
   slow in the bootstrap bench, and with track falling at the same instant

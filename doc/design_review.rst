@@ -150,3 +150,102 @@ them at the tt, slow and fast corners, outside CI.
      - ``ramp`` and ``enable`` benches count the valid readings (8 of 9
        and 3 of 4 conversions). The logic bench is not built yet and is
        listed in ``signoff/pending``.
+
+Review of the second cut
+------------------------
+
+The first cut showed that no plain-gated bottom-plate switch both settles X
+at slow and meets the droop at fast, and that forcing the plates to VSS at
+power-down pushes a top plate below VSS. The plan was changed to a boosted
+settle path closed from cycle 1 and a power-down through the midscale
+pattern, and one reviewer who had no part in it read the changed plan
+against the requirements (D1 to D4). Building it showed that the plain PMOS
+path cannot pull X up from below VCM, so a helper path was added. That
+change, with the drivers holding their state until a delayed enable, went to
+a second reviewer who read only the requirements and the changed plan
+(D5 to D9). Every fix below is in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Fast corner, full-scale input, EN falls 200 ns into cycle 1. The
+       sequencer's reset raises dac_enable at once and the plates move while
+       the settle gate is still at 1.62 V, 1.55 V from gate to X.
+     - serious
+     - enable discharges the settle gate through its cascoded pull-down,
+       and no plate moves before ``enable_late`` falls (see D6).
+     - ``enable`` bench, EN falling 200 ns into the settle cycle at full
+       scale, every corner (overstress row); ``bottom_switch`` bench,
+       enable falling in the settle phase (``settle_gate_off_ns``,
+       ``overstress_mv``).
+   * - D2
+     - The droop budget did not close on the first cut's own leakage: per
+       node 34.7 pA with the X clamps and the settle stack.
+     - serious
+     - No separate X clamps. The switch's paths are budgeted as a
+       differential current from measured device figures.
+     - ``bottom_switch`` bench at fast (``leak_plain_diff_pa``,
+       ``leak_settle_diff_pa``, ``leak_tie_diff_pa``, ``leak_diff_pa``);
+       ``droop`` row, ten samples on the extracted core.
+   * - D3
+     - From 0.15 VDD at cycle 1, tau = 80 ns over 500 ns leaves 0.31 mV per
+       side.
+     - moderate
+     - The target is a settling factor of 7.5 over the whole track.
+     - ``bottom_switch`` bench at slow from 0.45 V above and below VCM with
+       the step at cycle 14 (``x_cycle1_mv``, ``settle_err_mv``); ``ramp``
+       at slow (conversion row).
+   * - D4
+     - VCM power was under-budgeted: 1 uA from 1.0 V is 1.0 uW.
+     - minor
+     - Budget corrected.
+     - ``power`` bench (active_power row).
+   * - D5
+     - Slow corner, +1.0 FS then -1.0 FS. With the midscale step at
+       cycle 19 the helper leaves X about 85 mV below VCM at cycle 0, and
+       the jump then takes X below VSS, so the helper's gate at VDD sees
+       more than VDD + 50 mV.
+     - moderate
+     - The sequencer takes the midscale pattern and raises sample at
+       cycle 14, which gives X 3 us instead of 0.5 us to come back.
+     - ``bottom_switch`` bench (``x_cycle0_mv``, ``overstress_mv``);
+       ``enable`` bench, whose conversions go from +1.0 to -1.0 of full
+       scale (overstress row).
+   * - D6
+     - The drivers' hold latches close on the same instant at which the
+       sequencer's reset changes their data. At slow they take
+       dac_enable = 1 and pull the plates while G is at 1.9 V, so an input
+       finger sees 1.42 V.
+     - serious
+     - ``enable_late`` returns to the sequencer, whose plate pattern
+       (dac and dac_enable) is reset by it and frozen before. The drivers
+       need no latch and no enable.
+     - ``enable`` bench, EN falling in track, in the settle cycle and
+       mid-conversion at full scale (overstress row).
+   * - D7
+     - VCM starts falling at enable but the plates move at enable_late, so
+       X lands below VSS when the plates take the midscale pattern.
+     - moderate
+     - The VCM divider, its switch and its clamp run on ``enable_late``.
+     - ``enable`` bench (overstress row); ``vcm`` bench.
+   * - D8
+     - A single NMOS discharging the settle gate would see 1.62 V at fast
+       in every conversion.
+     - minor
+     - The settle gate is discharged through a cascoded pull-down as in
+       the bootstrapped switch.
+     - ``bottom_switch`` bench at fast (``overstress_mv``).
+   * - D9
+     - The budget's items added up to 56 pA against the 55 pA stated, and
+       the helper's current into a high X was not given.
+     - minor
+     - The budget is kept as measured figures: plain 7.3, settle 21.7,
+       helper 21.7 pA at fast.
+     - ``bottom_switch`` bench at fast (``leak_*_pa``).
