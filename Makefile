@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
 .PHONY: all netlists rtl sim test blocks layout snapshot supply-sweep crossings clean
 
-all: $(VENV)/installed netlists rtl
+all: $(VENV)/installed netlists rtl layout
 
 # PYTHON PACKAGES
 $(VENV)/installed: requirements.txt
@@ -85,7 +85,11 @@ sim: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/vitsar.toml
+	@# the drawn core's run is short, so it goes beside the converter's
+	signoff run signoff/vitsar_sampler.toml > build/signoff_sampler.log 2>&1 & core=$$!; \
+	signoff run signoff/vitsar.toml; converter=$$?; \
+	wait $$core; drawn=$$?; cat build/signoff_sampler.log; \
+	test $$converter -eq 0 && test $$drawn -eq 0
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -106,7 +110,7 @@ supply-sweep: all
 
 # each block's shortest bench at the crossings of the corners, outside CI
 crossings: all
-	signoff run signoff/vitsar_crossing.toml
+	signoff run sweeps/crossing.toml
 
 clean:
 	rm -rf build

@@ -10,26 +10,29 @@ HIERARCHY = ["spice/vitsar_sampler.spice", "spice/vitsar_analog.spice"]
 OUTPUTS = ["valid"] + [f"dout{bit}" for bit in range(9, -1, -1)]
 
 # STIMULUS
-# EN rises at 0.601 us and every wake; the sequencer's enable follows two
-# clock edges later, and the first live conversion after a wake tracks from
-# 1.899 us + 10 us. EN falls at full scale in three phases of a conversion:
-# 200 ns into the settle cycle, mid-conversion (cycle 8), and 200 ns into
-# track, this last one followed by 100 us asleep.
+# After EN rises at time W, the second conversion tracks from W + 11.9 us and
+# samples at W + 12.9 us, and every later one 10 us after it. EN falls at full
+# scale in three phases of the second conversion after a wake: 200 ns into the
+# settle cycle, 200 ns into cycle 8, and 200 ns into track, this last one
+# followed by 100 us asleep. After the last wake the conversions read 0.3,
+# +0.9, -1.0, +1.0, 0.3 and 0.3 of full scale: the steps of X between
+# full-scale codes of opposite sign, and the second conversion against the
+# settled ones 50 us after the wake.
 EN_EDGES = [
     (0.601e-6, 1),
-    (33.2e-6, 0),      # settle cycle of the fourth conversion, +1.0 FS
-    (45.601e-6, 1),
-    (61.7e-6, 0),      # cycle 8 of the second conversion, -1.0 FS
-    (73.601e-6, 1),
-    (85.7e-6, 0),      # track of the second conversion, +1.0 FS
-    (185.601e-6, 1),
+    (13.2e-6, 0),      # settle cycle, +1.0 FS
+    (25.601e-6, 1),
+    (41.7e-6, 0),      # cycle 8, -1.0 FS
+    (53.601e-6, 1),
+    (65.7e-6, 0),      # track, +1.0 FS
+    (165.601e-6, 1),
 ]
 WAKE = EN_EDGES[-1][0]
-STOP = 255.5e-6
+STOP = 235.5e-6
 # Differential input levels, each set at least 5 us before the track it feeds.
-INPUTS = [(0.0, 0.9), (17.5e-6, -0.9), (27.5e-6, 1.0), (40.0e-6, -1.0), (70.0e-6, 1.0),
-          (150.0e-6, 0.3)]
-READINGS_BEFORE_WAKE = 2
+INPUTS = [(0.0, 1.0), (30.0e-6, -1.0), (50.0e-6, 1.0), (150.0e-6, 0.3), (180.0e-6, 0.9),
+          (190.0e-6, -1.0), (200.0e-6, 1.0), (210.0e-6, 0.3)]
+READINGS_AFTER_WAKE = 6
 
 
 def input_sources():
@@ -108,17 +111,16 @@ def main():
     vectors = read_wrdata(os.path.join(folder, "enable.txt"))
     readings = codes.valid_codes(vectors["time"], vectors["valid"],
                                  [vectors[name] for name in OUTPUTS[1:]], vdd / 2)
-    before = [code for when, code in readings if when < EN_EDGES[1][0]]
-    between = [code for when, code in readings if EN_EDGES[1][0] < when < WAKE]
-    if len(before) != READINGS_BEFORE_WAKE or between:
-        raise WaveError(f"{len(before)} readings before the first power-down and {len(between)}"
-                        f" while power-downs interrupt, expected {READINGS_BEFORE_WAKE} and 0")
+    before = [code for when, code in readings if when < WAKE]
+    after_wake = [code for when, code in readings if when > WAKE]
+    if before or len(after_wake) != READINGS_AFTER_WAKE:
+        raise WaveError(f"{len(before)} readings while power-downs interrupt and {len(after_wake)}"
+                        f" after the last wake, expected 0 and {READINGS_AFTER_WAKE}")
     error, second, settled, after = wake.wake_error(readings, WAKE)
 
     print(f"devices scanned: {len(devices)} in {len(groups)} instances")
     print(f"worst instance: {group}")
-    print("codes before the first power-down: " + " ".join(map(str, before)))
-    print("codes after the last wake: " + " ".join(str(code) for when, code in readings if when > WAKE))
+    print("codes after the last wake: " + " ".join(map(str, after_wake)))
     print(f"second conversion {second}, settled {settled}, next {after}")
     print(f"overstress_mv = {1000 * excess:.2f}")
     print(f"wake_error_lsb = {error}")

@@ -9,7 +9,7 @@ from measure.supply import DELAYS, QUIET, SWEEP_DELAYS, largest_shift, mean_code
 from measure.waves import read_wrdata  # noqa: E402
 
 OUTPUTS = "valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0"
-STOP = "50.2u"
+STOP = "30.2u"
 
 
 def deck(header, cells, amplitude, delay):

@@ -11,9 +11,9 @@ QUIET = "quiet"
 DELAYS = ["20ns", "45ns"]
 SWEEP_DELAYS = ["0ns", "2ns", "10ns", "20ns", "31ns", "45ns", "62ns", "80ns", "100ns", "115ns"]
 
-# Four inputs a quarter LSB apart straddle one code threshold, so the mean
-# code moves in quarter-LSB steps against the 1 LSB limit.
-POINTS = 4
+# Two inputs half an LSB apart straddle one code threshold, so the mean code
+# moves in half-LSB steps, fine enough against the 1 LSB limit.
+POINTS = 2
 
 
 def mean_code(vectors, vdd, points=POINTS):

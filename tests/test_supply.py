@@ -13,7 +13,8 @@ def vectors(code_list):
 
 
 def test_mean_code_known_answer():
-    assert mean_code(vectors([664, 665, 666, 666]), VDD) == pytest.approx(665.25)
+    assert mean_code(vectors([664, 666]), VDD) == pytest.approx(665.0)
+    assert mean_code(vectors([665, 666]), VDD) == pytest.approx(665.5)
 
 
 def test_shift_sign_does_not_hide():
@@ -24,6 +25,6 @@ def test_shift_sign_does_not_hide():
 
 def test_reading_count_and_empty_runs():
     with pytest.raises(WaveError):
-        mean_code(vectors([665, 665]), VDD)
+        mean_code(vectors([665]), VDD)
     with pytest.raises(WaveError):
         largest_shift(665.0, {})
