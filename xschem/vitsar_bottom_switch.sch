@@ -91,6 +91,17 @@ C {sg13g2_pr/cap_cmim.sym} 2500 250 0 0 {name=CGM model=cap_cmim w=1.5e-6 l=1.5e
 C {lab_pin.sym} 2500 220 0 0 {name=l43 lab=help_mid}
 C {lab_pin.sym} 2500 280 0 0 {name=l44 lab=VSS}
 T {see CSM} 2440 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 250 0 0 {name=MGK l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 3020 220 0 1 {name=l191 lab=help}
+C {lab_pin.sym} 2980 250 0 0 {name=l192 lab=enable_i}
+C {lab_pin.sym} 3020 280 0 1 {name=l193 lab=help_mid}
+C {lab_pin.sym} 3020 250 0 1 {name=l194 lab=VDD}
+T {ties help_mid to help while enable is low, so the stack node never floats at VSS when enable falls; it turns on before MGN2 turns off} 2940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 250 0 0 {name=CHELP model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 220 0 0 {name=l195 lab=help}
+C {lab_pin.sym} 3500 280 0 0 {name=l196 lab=VSS}
+T {about 6 fF: the ONB edges kicked help 50 to 60 mV past the rails at slow before the gate answered} 3440 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 470 0 1 {name=l45 lab=X}

@@ -161,3 +161,7 @@ C {lab_pin.sym} 1980 750 0 0 {name=l80 lab=TK}
 C {lab_pin.sym} 2020 780 0 1 {name=l81 lab=TKB}
 C {lab_pin.sym} 2020 750 0 1 {name=l82 lab=VDD}
 T {balanced with M6N} 1940 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 750 0 0 {name=CTKB model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 720 0 0 {name=l83 lab=TKB}
+C {lab_pin.sym} 2500 780 0 0 {name=l84 lab=VSS}
+T {about 6 fF, as on ONB: TK rising kicked TKB 45 mV over VDD at slow in the bootstrap bench} 2440 800 0 0 0.2 0.2 {}

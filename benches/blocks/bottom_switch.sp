@@ -1,4 +1,4 @@
-bottom-plate switch: settling from the cycle 19 step and the track jump, leakage into a held X, device voltages
+bottom-plate switch: settling from the cycle 14 step and the track jump, leakage into a held X, device voltages
 
 * tighter than the converter runs, for edge peaks
 .options method=gear reltol=1e-4
@@ -24,6 +24,9 @@ xdriver sample settle track on onb se seb tk tkb vdd 0 vitsar_switch_driver
 xsw x cm on onb se seb en vdd 0 vitsar_bottom_switch
 c_array plate x 3.7p
 c_wire x 0 0.5p
+* TK and TKB carry the gate load of the bootstrapped switch
+c_track tk 0 2f
+c_track_b tkb 0 2f
 .ends
 
 * X HELD BY A SOURCE, WITH A COPY OF EACH PATH ON THE SAME NETS
@@ -50,30 +53,30 @@ vsense_settle stack level 0
 .ends
 
 * SEQUENCER LINES, 100 PS EDGES
-* Cycle 19 starts at 300 ns, cycle 0 at 800 ns, cycle 1 at 1300 ns and
-* cycle 2 (the sampling edge) at 1800 ns. sample is high from reset, falls
-* for a conversion at 100 ns and rises again at cycle 19.
-vsample sample 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 300n 0 300.1n {vdd} 1800n {vdd} 1800.1n 0)
-vsettle settle 0 pwl(0 0 1300n 0 1300.1n {vdd} 1800n {vdd} 1800.1n 0)
-vtrack track 0 pwl(0 0 800n 0 800.1n {vdd} 2050n {vdd} 2050.1n 0)
+* Cycle 14 starts at 300 ns, cycle 0 at 3300 ns, cycle 1 at 3800 ns and
+* cycle 2 (the sampling edge) at 4300 ns. sample is high from reset, falls
+* for a conversion at 100 ns and rises again at cycle 14.
+vsample sample 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 300n 0 300.1n {vdd} 4300n {vdd} 4300.1n 0)
+vsettle settle 0 pwl(0 0 3800n 0 3800.1n {vdd} 4300n {vdd} 4300.1n 0)
+vtrack track 0 pwl(0 0 3300n 0 3300.1n {vdd} 4550n {vdd} 4550.1n 0)
 venable enable 0 {vdd}
 
 * ENABLE FALLING IN THE SETTLE PHASE
 * enable falls 200 ns into cycle 1 while settle stays high, the worst order
 * for the settle path, and the plates move 300 ns later on the delayed enable.
 vsample_reset sample_reset 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 300n 0 300.1n {vdd})
-vsettle_late settle_late 0 pwl(0 0 1300n 0 1300.1n {vdd} 2200n {vdd} 2200.1n 0)
-venable_fall enable_fall 0 pwl(0 {vdd} 1500n {vdd} 1500.1n 0)
+vsettle_late settle_late 0 pwl(0 0 3800n 0 3800.1n {vdd} 4700n {vdd} 4700.1n 0)
+venable_fall enable_fall 0 pwl(0 {vdd} 4000n {vdd} 4000.1n 0)
 
 * PLATES
-* X steps 0.45 V away from VCM at cycle 19 and jumps 0.5 V further the same
+* X steps 0.45 V away from VCM at cycle 14 and jumps 0.5 V further the same
 * way at cycle 0, through the array's 3.7 pF of 4.2 pF on X.
-.param step19 = {0.45 * 4.2 / 3.7}
+.param step14 = {0.45 * 4.2 / 3.7}
 .param step0 = {0.5 * 4.2 / 3.7}
-vplate_up plate_up 0 pwl(0 0.5 300n 0.5 302n {0.5 + step19} 800n {0.5 + step19} 802n {0.5 + step19 + step0})
-vplate_down plate_down 0 pwl(0 0.5 300n 0.5 302n {0.5 - step19} 800n {0.5 - step19} 802n {0.5 - step19 - step0})
-vplate_up_drop plate_up_drop 0 pwl(0 0.5 300n 0.5 302n {0.5 + step19} 800n {0.5 + step19} 802n {0.5 + step19 + step0} 1800n {0.5 + step19 + step0} 1802n {0.5 + step19 + step0 + step19})
-vplate_down_drop plate_down_drop 0 pwl(0 0.5 300n 0.5 302n {0.5 - step19} 800n {0.5 - step19} 802n {0.5 - step19 - step0} 1800n {0.5 - step19 - step0} 1802n {0.5 - step19 - step0 - step19})
+vplate_up plate_up 0 pwl(0 0.5 300n 0.5 302n {0.5 + step14} 3300n {0.5 + step14} 3302n {0.5 + step14 + step0})
+vplate_down plate_down 0 pwl(0 0.5 300n 0.5 302n {0.5 - step14} 3300n {0.5 - step14} 3302n {0.5 - step14 - step0})
+vplate_up_drop plate_up_drop 0 pwl(0 0.5 300n 0.5 302n {0.5 + step14} 3300n {0.5 + step14} 3302n {0.5 + step14 + step0} 4300n {0.5 + step14 + step0} 4302n {0.5 + step14 + step0 + step14})
+vplate_down_drop plate_down_drop 0 pwl(0 0.5 300n 0.5 302n {0.5 - step14} 3300n {0.5 - step14} 3302n {0.5 - step14 - step0} 4300n {0.5 - step14 - step0} 4302n {0.5 - step14 - step0 - step14})
 
 * SIDES
 xabove plate_up vcm sample settle track enable vdd side
@@ -89,35 +92,39 @@ xheld_low level_low vcm_held open open open vdd vdd held
 xheld_high level_high vcm_held open open open vdd vdd held
 
 .control
-tran 0.1n 2400n 0 0.5n
+tran 0.1n 4900n 0 0.5n
 
 * SETTLING
+let x_cycle0 = 0
 let x_cycle1 = 0
 let settle_err = 0
 foreach side xabove xbelow
   let offset = v({$side}.x) - v(vcm)
-  meas tran at_cycle1 find offset at=1300n
-  meas tran at_edge find offset at=1800n
+  meas tran at_cycle0 find offset at=3299n
+  meas tran at_cycle1 find offset at=3800n
+  meas tran at_edge find offset at=4300n
+  let x_cycle0 = max(x_cycle0, abs(at_cycle0))
   let x_cycle1 = max(x_cycle1, abs(at_cycle1))
   let settle_err = max(settle_err, abs(at_edge))
 end
+let x_cycle0_mv = x_cycle0 * 1e3
 let x_cycle1_mv = x_cycle1 * 1e3
 let settle_err_mv = settle_err * 1e3
 
 * BOOSTED SETTLE GATE
 let boost = v(xabove.xsw.sg) - v(vcm)
-meas tran settle_boost max boost from=1400n to=1790n
+meas tran settle_boost max boost from=3900n to=4290n
 let settle_boost_vdd = settle_boost / v(vdd)[0]
-meas tran settle_gate max v(xabove.xsw.sg) from=1400n to=1790n
+meas tran settle_gate max v(xabove.xsw.sg) from=3900n to=4290n
 
 * SAMPLING EDGE, ON AGAINST SE
-meas tran on_fall when v(xabove.on)=0.5*v(vdd)[0] fall=1 from=1790n
-meas tran se_fall when v(xabove.se)=0.5*v(vdd)[0] fall=1 from=1790n
+meas tran on_fall when v(xabove.on)=0.5*v(vdd)[0] fall=1 from=4290n
+meas tran se_fall when v(xabove.se)=0.5*v(vdd)[0] fall=1 from=4290n
 let on_se_skew_ps = (on_fall - se_fall) * 1e12
 
 * SETTLE GATE DISCHARGE AFTER ENABLE FALLS
 meas tran enable_edge when v(enable_fall)=0.5*v(vdd)[0] fall=1
-meas tran gate_low when v(xdrop_above.xsw.sg)=0.2 fall=1 from=1490n
+meas tran gate_low when v(xdrop_above.xsw.sg)=0.2 fall=1 from=3990n
 let settle_gate_off_ns = (gate_low - enable_edge) * 1e9
 
 * DRIVER OUTPUTS AGAINST THE RAILS
@@ -172,6 +179,9 @@ foreach side xabove xbelow xdrop_above xdrop_below xheld_low xheld_high
   end
   foreach pair $pairs
     let margin = vecmax(abs($pair) - n_vdd)
+    if margin > 0.025
+      echo "more than 25 mV over VDD: $side $pair $&margin"
+    end
     if margin > overstress
       let overstress = margin
       set worst = "$side $pair"
@@ -181,7 +191,7 @@ end
 echo "largest device voltage over VDD: $worst"
 let overstress_mv = overstress * 1e3
 
-print x_cycle1_mv settle_err_mv settle_boost_vdd settle_gate on_se_skew_ps settle_gate_off_ns
+print x_cycle0_mv x_cycle1_mv settle_err_mv settle_boost_vdd settle_gate on_se_skew_ps settle_gate_off_ns
 print driver_kick_mv overstress_mv
 
 * LEAKAGE INTO A HELD X, AWAKE AND OPEN
