@@ -65,12 +65,23 @@ Bottom-plate switch
   left X about 0.1 V below VCM at cycle 0 at slow, and the 0.5 V jump of the
   track then took X below VSS, so the helper's gate at VDD saw 105 mV over
   VDD. The sequencer now takes the midscale pattern and raises sample at
-  cycle 14, which gives X 3 us instead of 0.5 us to come back.
+  cycle 14, which gives X 3 us instead of 0.5 us to come back. X is then
+  0.33 mV from VCM before track rises at slow (bottom_switch bench).
 - Second cut. A NAND stack node in the helper's gate logic took the Miller
   kick of a gate edge while both of its devices were off (-0.19 V, 0.19 V
   over VDD across the output-side device). Buffering enable did not help,
   because the kick is a charge division and not an edge rate. 3.5 fF on
-  each stack node cut it to about 50 mV.
+  each stack node cut it to about 50 mV, and at fast 53.7 mV were still
+  left when enable fell with ONB low. A minimum PMOS gated by enable now
+  ties that node to the helper gate before its lower device opens, so it is
+  never isolated.
+- Second cut. The ONB edges kicked the helper gate 51 mV below VSS at
+  cycle 14 and 63 mV above VDD at the sampling edge at slow, through the
+  gate-drain capacitance of the NAND on a node of a few fF. 6 fF on the
+  helper gate holds it within 26 mV.
+- Second cut. TKB was kicked by TK rising, 45 mV past VDD in the bootstrap
+  bench at slow. 6 fF on TKB, as on ONB, brings it to 15 mV and leaves the
+  bootstrapped switch's gate drive and tracking error unchanged.
 - Second cut. The bottom plate of the settle boost capacitor went about
   0.1 V below VSS, and M5 saw 117 mV over VDD at slow, when M6 turned on
   faster than M9 could hold the plate. M9 is now 0.6 um, and 3.5 fF from

@@ -56,13 +56,13 @@ them at the tt, slow and fast corners, outside CI.
      - With the drivers released and the divider half open in sleep, VCM,
        X and the floating plates drift past the rails.
      - serious
-     - Every plate is driven to VSS while enable is low, VCM is clamped to
-       VSS, and each X node is clamped to VCM through two stacked NMOS.
-       The divider opens at VREF.
+     - In sleep every plate is driven to the midscale pattern from VREF and
+       VSS, VCM is clamped to VSS, and each X node is tied to VCM by the
+       helper path of its bottom-plate switch. The divider opens at VREF.
+       The first cut drove every plate to VSS, which pushed a top plate
+       below VSS at power-down (repair 2 below).
      - ``enable`` bench, 100 us asleep after EN falls during a full-scale
-       track (overstress row, still open at power-down, see
-       ``doc/design_notes.rst``); ``dac_driver`` bench
-       (``plate_sleep_mv``).
+       track (overstress row).
    * - R5
      - EN falls and the host stops CLK on the same edge; a clocked enable
        never falls and the divider keeps drawing 500 nA.
@@ -111,11 +111,11 @@ them at the tt, slow and fast corners, outside CI.
      - The bottom-plate switch has 0.58 V of gate drive at slow yet may
        leak only the droop budget at fast and 85 C.
      - serious
-     - A 1.5 um PMOS, its well switched to VCM in track and to VDD in
-       hold, in parallel with a 0.3 um stacked NMOS. Open: at slow it
-       leaves 1.7 mV after the 1 us of track that X has after the plates
-       take the input, against 0.25 mV, and the droop samples at fast are
-       0.24 to 0.34 mV. The gate boost is the next step.
+     - First cut: a 1.5 um PMOS with a switched well beside a 0.3 um
+       stacked NMOS, which settled only to 1.7 mV at slow and drooped 0.24
+       to 0.34 mV at fast. Second cut: a 0.65 um PMOS plain path, a settle
+       path of three minimum NMOS with a boosted gate from cycle 1, and a
+       helper path of three minimum NMOS gated at VDD (D1 to D9).
      - ``bottom_switch`` bench (``settle_err_mv`` against 0.25 mV,
        ``leak_low_pa``); ``droop`` bench; ``ramp`` at the slow corner.
    * - S1
@@ -130,10 +130,9 @@ them at the tt, slow and fast corners, outside CI.
        opposite sides of VCM, and the droop bench left them out.
      - serious
      - The droop bench holds the whole analog top, VCM divider included.
-       The X clamps are two stacked NMOS returning to VCM, which leak
-       about 8 pA at fast with X at 0.1 V; to VSS they leaked over
-       100 pA.
-     - ``droop`` bench; ``vcm`` bench (``clamp_leak_pa``).
+       The X clamps are gone in the second cut; X is tied in sleep by the
+       bottom-plate switch's helper path.
+     - ``droop`` bench.
    * - S3
      - The supply train meets every clock edge at one phase, so a single
        run may miss the phase that hurts.

@@ -7,6 +7,7 @@ set bottom_devices {
     {settle_vdd  SMPW  pmos 0.3  0.13 swell         ON           VDD           VDD}
     {settle_vdd  SMGP1 pmos 0.3  0.13 shelp         ONB          VDD           VDD}
     {settle_vdd  SMGP2 pmos 0.3  0.13 shelp         senable_i    VDD           VDD}
+    {settle_vdd  SMGK  pmos 0.15 0.13 shelp_mid     senable_i    shelp         VDD}
     {settle_vdd  SM4H  pmos 0.15 0.13 scascode      shold_late   VDD           VDD}
     {settle_vdd  SMEP  pmos 0.3  0.13 senable_b     enable       VDD           VDD}
     {settle_vdd  SMIP  pmos 0.3  0.13 senable_i     senable_b    VDD           VDD}
@@ -88,6 +89,7 @@ set boot_devices {
 # name w l top bottom
 set bottom_caps {
     {SCGM  1.5  1.5 shelp_mid    VSS}
+    {SCHELP 2.0  2.0 shelp       VSS}
     {SCB   6.0  6.0 sSY          sSB}
     {SCM6  1.5  1.5 sm6_gate     sSY}
     {SCEB  2.0  2.0 senable_b    VSS}
