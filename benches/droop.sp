@@ -46,13 +46,13 @@ xdut vinp vinn vref vdd 0 sample settle track dac_enable
 save xdut.xp xdut.xn
 set wr_singlescale
 set wr_vecnames
-tran 10n 12.2u 0 100n
+tran 10n 12.2u
 let held = v(xdut.xp) - v(xdut.xn)
 linearize held
 wrdata droop_positive.txt held
 alterparam polarity=-1
 reset
-tran 10n 12.2u 0 100n
+tran 10n 12.2u
 let held = v(xdut.xp) - v(xdut.xn)
 linearize held
 wrdata droop_negative.txt held

@@ -6,10 +6,14 @@ xswp sample settle track ONP ONBP SEP SEBP TKP TKBP VDD VSS vitsar_switch_driver
 xswn sample settle track ONN ONBN SEN SEBN TKN TKBN VDD VSS vitsar_switch_driver
 
 * SAMPLER CORE
+* The sequencer's reset lowers track and settle with enable, so G and the
+* settle gate fall through their normal hold paths at once. The sampler's own
+* power-down (Cb held discharged, X tied to VCM) waits for enable_late, so the
+* bootstrap's hold pull-down is still returned to VSS at that track fall.
 xsampler VINP VINN XP XN VCM
 + PP9 PP8 PP7 PP6 PP5 PP4 PP3 PP2 PP1 PP0 PPD
 + PN9 PN8 PN7 PN6 PN5 PN4 PN3 PN2 PN1 PN0 PND
-+ ONP ONBP SEP SEBP TKP TKBP ONN ONBN SEN SEBN TKN TKBN enable VDD VSS vitsar_sampler
++ ONP ONBP SEP SEBP TKP TKBP ONN ONBN SEN SEBN TKN TKBN enable_late VDD VSS vitsar_sampler
 
 * CAPACITOR ARRAYS
 xcdacp XP PP9 PP8 PP7 PP6 PP5 PP4 PP3 PP2 PP1 PP0 PPD VSS vitsar_cdac

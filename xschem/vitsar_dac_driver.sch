@@ -21,17 +21,17 @@ T {2u: MSB plate settles to 0.2 mV in about 37 ns at slow. Source at VREF, n-wel
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=PLATE}
-C {lab_pin.sym} 480 0 0 0 {name=l6 lab=x}
+C {lab_pin.sym} 480 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=r}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VSS}
-T {1u: releases the plate. Gated by x like the MPO path, so both output devices turn on together at dac_enable rising. Next to PLATE so that r sits near VDD - Vth when it opens with MNO off} 560 40 0 0 0.2 0.2 {}
+T {1u: cascode with its gate at VDD. A released plate kicked above VDD at the start of track then sees VDD across no device, since r stops near VDD - Vth} 560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=r}
-C {lab_pin.sym} 980 0 0 0 {name=l10 lab=DB}
+C {lab_pin.sym} 980 0 0 0 {name=l10 lab=ng}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=VSS}
-T {1.5u: with MNE in series the fall settles faster than the rise} 1060 40 0 0 0.2 0.2 {}
+T {1.5u: pulls the plate down when enabled with D low; with MNE in series the fall settles faster than the rise} 1060 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 250 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 520 220 0 1 {name=l21 lab=VDD}
@@ -138,3 +138,43 @@ C {sg13g2_pr/cap_cpara.sym} 1500 2000 0 0 {name=CWR model=cparasitic C=1f spicep
 C {lab_pin.sym} 1500 1970 0 1 {name=l113 lab=r}
 C {lab_pin.sym} 1500 2030 0 1 {name=l114 lab=VSS}
 T {estimated wire load of an inner net, about 10 um} 1560 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=MP9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 20 2470 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} -20 2500 0 0 {name=l201 lab=xb}
+C {lab_pin.sym} 20 2530 0 1 {name=l202 lab=nm}
+C {lab_pin.sym} 20 2500 0 1 {name=l203 lab=VDD}
+T {0.3u: xb at the rail side of the NOR stack} 60 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2500 0 0 {name=MP10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 520 2470 0 1 {name=l204 lab=nm}
+C {lab_pin.sym} 480 2500 0 0 {name=l205 lab=D}
+C {lab_pin.sym} 520 2530 0 1 {name=l206 lab=ng}
+C {lab_pin.sym} 520 2500 0 1 {name=l207 lab=VDD}
+T {0.3u: D from the pin on the output side} 560 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2500 0 0 {name=MN9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1020 2470 0 1 {name=l208 lab=ng}
+C {lab_pin.sym} 980 2500 0 0 {name=l209 lab=D}
+C {lab_pin.sym} 1020 2530 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 1020 2500 0 1 {name=l211 lab=VSS}
+T {0.15u: ng = NOR(D, xb), MNO on when enabled with D low, one gate after x like gp} 1060 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2500 0 0 {name=MN10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1520 2470 0 1 {name=l212 lab=ng}
+C {lab_pin.sym} 1480 2500 0 0 {name=l213 lab=xb}
+C {lab_pin.sym} 1520 2530 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} 1520 2500 0 1 {name=l215 lab=VSS}
+T {0.15u: turns MNO off on release} 1560 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2750 0 0 {name=CNM model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2720 0 1 {name=l216 lab=nm}
+C {lab_pin.sym} 0 2780 0 1 {name=l217 lab=VSS}
+T {about 8 fF: nm floats near VDD when MP9 opens with D high, this limits the kick} 60 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 2750 0 0 {name=CWNG model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 2720 0 1 {name=l218 lab=ng}
+C {lab_pin.sym} 500 2780 0 1 {name=l219 lab=VSS}
+T {estimated wire load of an inner net, about 10 um} 560 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 2750 0 0 {name=CWNM model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 2720 0 1 {name=l220 lab=nm}
+C {lab_pin.sym} 1000 2780 0 1 {name=l221 lab=VSS}
+T {estimated wire load of an inner net, about 10 um} 1060 2790 0 0 0.2 0.2 {}

@@ -65,7 +65,7 @@ Rbias_xa xa 0 1t
 
 .control
 save v(d) v(db) v(de) v(p9) v(pn) v(vdd) v(vref) v(vdd_src) v(vref_src) v(vdd_aux) v(vref_aux)
-+ v(xdut.gp) v(xdut.r) v(xdut.s1) v(xdut.x) v(xdut.xb)
++ v(xdut.gp) v(xdut.r) v(xdut.s1) v(xdut.x) v(xdut.xb) v(xdut.ng) v(xdut.nm)
 + i(Vsupply) i(Vreference) i(Vhold_lo) i(Vhold_mid) i(Vhold_hi)
 + v(xa) v(a9) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(ad)
 tran 0.05n 2100n 0 0.5n
@@ -133,11 +133,13 @@ echo "array_x_v = $&array_x"
 
 * OVERSTRESS, EVERY DEVICE OF THE DUT
 let worst = -10
-foreach pair v(xdut.gp)-v(vref) v(xdut.gp)-v(p9) v(p9)-v(vref) v(xdut.x)-v(xdut.r) v(xdut.x)-v(p9)
-+ v(p9)-v(xdut.r) v(db) v(db)-v(xdut.r) v(xdut.r) v(d)-v(vdd) v(d)-v(db) v(db)-v(vdd) v(d)
-+ v(de)-v(vdd) v(de)-v(xdut.xb) v(xdut.xb)-v(vdd) v(de) v(xdut.xb)
+foreach pair v(xdut.gp)-v(vref) v(xdut.gp)-v(p9) v(p9)-v(vref) v(vdd)-v(xdut.r) v(vdd)-v(p9)
++ v(p9)-v(xdut.r) v(xdut.ng) v(xdut.ng)-v(xdut.r) v(xdut.r) v(d)-v(vdd) v(d)-v(db) v(db)-v(vdd) v(d)
++ v(db) v(de)-v(vdd) v(de)-v(xdut.xb) v(xdut.xb)-v(vdd) v(de) v(xdut.xb)
 + v(xdut.xb)-v(xdut.x) v(xdut.x)-v(vdd) v(xdut.x) v(d)-v(xdut.gp) v(xdut.gp)-v(vdd)
 + v(xdut.x)-v(xdut.gp) v(d)-v(xdut.s1) v(xdut.gp)-v(xdut.s1) v(xdut.x)-v(xdut.s1) v(xdut.s1)
++ v(xdut.nm)-v(vdd) v(xdut.xb)-v(xdut.nm) v(d)-v(xdut.ng) v(d)-v(xdut.nm) v(xdut.ng)-v(xdut.nm)
++ v(xdut.xb)-v(xdut.ng)
   let excess = vecmax(abs($pair) - v(vdd))
   if excess > worst
     let worst = excess
