@@ -9,6 +9,9 @@ CELLS := vitsar_bootstrap vitsar_bottom_switch vitsar_switch_driver vitsar_enabl
          vitsar_dac_driver vitsar_comparator vitsar_vcm
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
+# the CDAC driver's output devices scale with its plate, 1 for the MSB
+PARAMS_vitsar_dac_driver := scale=1
+
 .PHONY: all netlists rtl sim test blocks layout snapshot supply-sweep crossings clean
 
 all: $(VENV)/installed netlists rtl layout
@@ -28,6 +31,8 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(CURDIR)/build/netlists --netlist_filename $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	@# subcircuit parameters with their defaults
+	$(if $(PARAMS_$*),sed -i -e '/^\.subckt $* /s/$$/ $(PARAMS_$*)/' $@)
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 spice/vitsar_cdac.spice: scripts/gen_cdac.py

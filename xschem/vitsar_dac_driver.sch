@@ -11,22 +11,22 @@ C {opin.sym} -400 -320 0 0 {name=p5 lab=PLATE}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=VREF}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPO l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPO l=0.13u w='max(2u*scale,0.15u)' ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(2u*scale,0.15u)' ad='0.34u*max(2u*scale,0.15u)' ps='2*(max(2u*scale,0.15u)+0.34u)' pd='2*(max(2u*scale,0.15u)+0.34u)'}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VREF}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=PLATE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {2u: MSB plate settles to 0.2 mV in about 37 ns at slow. Source at VREF, n-well at VDD} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {2u at scale 1 (MSB): settles to 0.2 mV in about 37 ns at slow. The output devices scale with the plate, so every plate moves with the same time constant. Source at VREF, n-well at VDD} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNE l=0.13u w='max(1u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(1u*scale,0.15u)' ad='0.34u*max(1u*scale,0.15u)' ps='2*(max(1u*scale,0.15u)+0.34u)' pd='2*(max(1u*scale,0.15u)+0.34u)'}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=PLATE}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=r}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VSS}
 T {1u: cascode with its gate at VDD. A released plate kicked above VDD at the start of track then sees VDD across no device, since r stops near VDD - Vth} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNO l=0.13u w='max(1.5u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(1.5u*scale,0.15u)' ad='0.34u*max(1.5u*scale,0.15u)' ps='2*(max(1.5u*scale,0.15u)+0.34u)' pd='2*(max(1.5u*scale,0.15u)+0.34u)'}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=r}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=ng}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=VSS}
@@ -141,10 +141,10 @@ T {estimated wire load of an inner net, about 10 um} 1560 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=MP9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 20 2470 0 1 {name=l200 lab=VDD}
-C {lab_pin.sym} -20 2500 0 0 {name=l201 lab=xb}
+C {lab_pin.sym} -20 2500 0 0 {name=l201 lab=xbb}
 C {lab_pin.sym} 20 2530 0 1 {name=l202 lab=nm}
 C {lab_pin.sym} 20 2500 0 1 {name=l203 lab=VDD}
-T {0.3u: xb at the rail side of the NOR stack} 60 2540 0 0 0.2 0.2 {}
+T {0.3u: xbb at the rail side of the NOR stack} 60 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 2500 0 0 {name=MP10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 520 2470 0 1 {name=l204 lab=nm}
@@ -158,11 +158,11 @@ C {lab_pin.sym} 1020 2470 0 1 {name=l208 lab=ng}
 C {lab_pin.sym} 980 2500 0 0 {name=l209 lab=D}
 C {lab_pin.sym} 1020 2530 0 1 {name=l210 lab=VSS}
 C {lab_pin.sym} 1020 2500 0 1 {name=l211 lab=VSS}
-T {0.15u: ng = NOR(D, xb), MNO on when enabled with D low, one gate after x like gp} 1060 2540 0 0 0.2 0.2 {}
+T {0.15u: ng = NOR(D, xbb), MNO on when enabled with D low. xbb comes after x, so MNO turns on a stage after MPO and the many D = 0 plates cannot pull X down while the D = 1 plates still float} 1060 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2500 0 0 {name=MN10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1520 2470 0 1 {name=l212 lab=ng}
-C {lab_pin.sym} 1480 2500 0 0 {name=l213 lab=xb}
+C {lab_pin.sym} 1480 2500 0 0 {name=l213 lab=xbb}
 C {lab_pin.sym} 1520 2530 0 1 {name=l214 lab=VSS}
 C {lab_pin.sym} 1520 2500 0 1 {name=l215 lab=VSS}
 T {0.15u: turns MNO off on release} 1560 2540 0 0 0.2 0.2 {}
@@ -178,3 +178,21 @@ C {sg13g2_pr/cap_cpara.sym} 1000 2750 0 0 {name=CWNM model=cparasitic C=1f spice
 C {lab_pin.sym} 1000 2720 0 1 {name=l220 lab=nm}
 C {lab_pin.sym} 1000 2780 0 1 {name=l221 lab=VSS}
 T {estimated wire load of an inner net, about 10 um} 1060 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2750 0 0 {name=MP11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1520 2720 0 1 {name=l222 lab=VDD}
+C {lab_pin.sym} 1480 2750 0 0 {name=l223 lab=x}
+C {lab_pin.sym} 1520 2780 0 1 {name=l224 lab=xbb}
+C {lab_pin.sym} 1520 2750 0 1 {name=l225 lab=VDD}
+T {0.15u: xbb inverter} 1560 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MN11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 20 2970 0 1 {name=l226 lab=xbb}
+C {lab_pin.sym} -20 3000 0 0 {name=l227 lab=x}
+C {lab_pin.sym} 20 3030 0 1 {name=l228 lab=VSS}
+C {lab_pin.sym} 20 3000 0 1 {name=l229 lab=VSS}
+T {0.15u: xbb inverter} 60 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 3000 0 0 {name=CWXBB model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 2970 0 1 {name=l230 lab=xbb}
+C {lab_pin.sym} 500 3030 0 1 {name=l231 lab=VSS}
+T {estimated wire load of an inner net, about 10 um} 560 3040 0 0 0.2 0.2 {}

@@ -42,21 +42,21 @@ Vhold_hi pl_hi 0 0.95
 
 * WHOLE ARRAY ON A FLOATING X
 * Every plate starts released at 0.95 V, as after a +0.9 FS track, and the
-* drivers take the MSB trial code at 100 ns. X is held only by its charge, so
+* drivers, scaled as in the analog top, take the MSB trial code at 100 ns. X is held only by its charge, so
 * the plates that settle first are kicked by the ones that settle later.
 Vde_array de_array 0 pwl(0 0 100n 0 100.1n {vdd})
 Vmsb msb 0 {vdd}
 Xa9 msb da9 de_array a9 vref_aux vdd_aux 0 vitsar_dac_driver
-Xa8 0 da8 de_array a8 vref_aux vdd_aux 0 vitsar_dac_driver
-Xa7 0 da7 de_array a7 vref_aux vdd_aux 0 vitsar_dac_driver
-Xa6 0 da6 de_array a6 vref_aux vdd_aux 0 vitsar_dac_driver
-Xa5 0 da5 de_array a5 vref_aux vdd_aux 0 vitsar_dac_driver
-Xa4 0 da4 de_array a4 vref_aux vdd_aux 0 vitsar_dac_driver
-Xa3 0 da3 de_array a3 vref_aux vdd_aux 0 vitsar_dac_driver
-Xa2 0 da2 de_array a2 vref_aux vdd_aux 0 vitsar_dac_driver
-Xa1 0 da1 de_array a1 vref_aux vdd_aux 0 vitsar_dac_driver
-Xa0 0 da0 de_array a0 vref_aux vdd_aux 0 vitsar_dac_driver
-Xad 0 dad de_array ad vref_aux vdd_aux 0 vitsar_dac_driver
+Xa8 0 da8 de_array a8 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.5
+Xa7 0 da7 de_array a7 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.25
+Xa6 0 da6 de_array a6 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.125
+Xa5 0 da5 de_array a5 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.0625
+Xa4 0 da4 de_array a4 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.03125
+Xa3 0 da3 de_array a3 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.015625
+Xa2 0 da2 de_array a2 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.0078125
+Xa1 0 da1 de_array a1 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.00390625
+Xa0 0 da0 de_array a0 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.00195312
+Xad 0 dad de_array ad vref_aux vdd_aux 0 vitsar_dac_driver scale=0.00195312
 Xarray xa a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 ad 0 vitsar_cdac
 Xwire_xa xa 0 cparasitic c=500f
 Rbias_xa xa 0 1t
@@ -65,7 +65,7 @@ Rbias_xa xa 0 1t
 
 .control
 save v(d) v(db) v(de) v(p9) v(pn) v(vdd) v(vref) v(vdd_src) v(vref_src) v(vdd_aux) v(vref_aux)
-+ v(xdut.gp) v(xdut.r) v(xdut.s1) v(xdut.x) v(xdut.xb) v(xdut.ng) v(xdut.nm)
++ v(xdut.gp) v(xdut.r) v(xdut.s1) v(xdut.x) v(xdut.xb) v(xdut.ng) v(xdut.nm) v(xdut.xbb)
 + i(Vsupply) i(Vreference) i(Vhold_lo) i(Vhold_mid) i(Vhold_hi)
 + v(xa) v(a9) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(ad)
 tran 0.05n 2100n 0 0.5n
@@ -138,8 +138,8 @@ foreach pair v(xdut.gp)-v(vref) v(xdut.gp)-v(p9) v(p9)-v(vref) v(vdd)-v(xdut.r) 
 + v(db) v(de)-v(vdd) v(de)-v(xdut.xb) v(xdut.xb)-v(vdd) v(de) v(xdut.xb)
 + v(xdut.xb)-v(xdut.x) v(xdut.x)-v(vdd) v(xdut.x) v(d)-v(xdut.gp) v(xdut.gp)-v(vdd)
 + v(xdut.x)-v(xdut.gp) v(d)-v(xdut.s1) v(xdut.gp)-v(xdut.s1) v(xdut.x)-v(xdut.s1) v(xdut.s1)
-+ v(xdut.nm)-v(vdd) v(xdut.xb)-v(xdut.nm) v(d)-v(xdut.ng) v(d)-v(xdut.nm) v(xdut.ng)-v(xdut.nm)
-+ v(xdut.xb)-v(xdut.ng)
++ v(xdut.nm)-v(vdd) v(xdut.xbb)-v(xdut.nm) v(d)-v(xdut.ng) v(d)-v(xdut.nm) v(xdut.ng)-v(xdut.nm)
++ v(xdut.xbb)-v(xdut.ng) v(xdut.xbb)-v(vdd) v(xdut.x)-v(xdut.xbb) v(xdut.xbb)
   let excess = vecmax(abs($pair) - v(vdd))
   if excess > worst
     let worst = excess
