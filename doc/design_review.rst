@@ -248,3 +248,79 @@ a second reviewer who read only the requirements and the changed plan
      - The budget is kept as measured figures: plain 7.3, settle 21.7,
        helper 21.7 pA at fast.
      - ``bottom_switch`` bench at fast (``leak_*_pa``).
+
+Repairs of the first cut
+------------------------
+
+The first cut was reviewed once built, and each repair below has its test or
+run. The figures are in ``README.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Repair
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - No plain-gated bottom-plate switch both settles X at slow and meets
+       the droop at fast.
+     - Second cut: plain PMOS path of 0.65 um, settle path of three
+       minimum NMOS with a boosted gate from cycle 1 to the sampling edge,
+       helper path of three minimum NMOS (D1 to D9).
+     - ``bottom_switch`` bench at slow, tt and fast (``x_cycle0_mv``,
+       ``x_cycle1_mv``, ``settle_err_mv``, the leakage of each path,
+       ``overstress_mv``); ``ramp`` at slow (conversion row); ``droop``
+       row on the extracted core.
+   * - 2
+     - A power-down during a full-scale track forced every plate to VSS
+       under floating top plates (193 mV over VDD at tt and fast).
+     - Power-down through the midscale pattern: track and settle fall with
+       enable, the plate pattern and VCM wait for ``enable_late`` from
+       ``vitsar_enable_delay``, X is tied to VCM by the helper path, and
+       the X clamps are gone. The sequencer's reset state is the midscale
+       pattern with dac_enable high.
+     - ``enable`` bench with EN falling in track, 200 ns into the settle
+       cycle and in cycle 8, each at full scale, at every corner
+       (overstress row); ``power`` bench (sleep_current row);
+       ``enable_delay`` bench.
+   * - 3
+     - 417 mV over VDD at slow on the P-side MSB driver.
+     - Found 6 ns after track rose with +1.0 of full scale after -0.9: the
+       MSB plate, already at VREF, is lifted to about 1.4 V by XP while its
+       input finger has no gate drive yet (``doc/design_notes.rst``). The
+       driver's pull-down now has a cascode with its gate at VDD, so no
+       device sees the lifted plate against VSS.
+     - ``enable`` bench at slow, whose conversions go from -1.0 to +1.0 of
+       full scale (overstress row).
+   * - 4
+     - A released LSB plate kicked to about -60 mV at dac_enable rising,
+       and XP went to -0.14 V there at slow, because equal drivers on
+       binary plates let the many D = 0 plates pull X down while the MSB
+       plate was not yet held.
+     - Output devices scaled with their plates by a subcircuit parameter,
+       and the pull-down turning on a stage after the pull-up.
+     - ``dac_driver`` bench (``plate_kick_mv``, ``overstress_mv``); a run
+       of the converter at slow with +0.9 of full scale saved XP at that
+       edge (lowest XP 0.018 V against -0.144 V before).
+   * - 5
+     - The wake figure compared the second conversion with the third, which
+       was not settled at slow.
+     - The settled code comes from the first conversion sampled at least
+       50 us after EN rises and must agree with the one after it.
+     - ``enable`` bench (wake row); ``tests/test_wake.py``.
+   * - 6
+     - make test took 45 to 58 minutes, two thirds of it the supply bench.
+     - The supply bench runs two inputs half an LSB apart at two train
+       delays; the delay sweep is ``make supply-sweep``, outside CI. The
+       enable bench reads six conversions after its last wake and none
+       before.
+     - The CPU time of every bench at every corner is in ``README.md``.
+   * - 7
+     - Architecture changes beyond the plan need a review before they are
+       built.
+     - The helper path, the driver hold and the timing change went to a
+       reviewer who read only the requirements and the changed plan
+       (D5 to D9 above); the VCM divider change to a second one (D10 on).
+     - This document.

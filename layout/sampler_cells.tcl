@@ -32,8 +32,8 @@ set bottom_devices {
     {settle_n    SMGN2 nmos 0.3  0.13 shelp_mid     senable_i    VSS           VSS}
     {settle_n    SM5   nmos 0.15 0.13 sm6_gate      sson         sSB           VSS}
     {settle_n    SM7   nmos 0.15 0.13 sm6_gate      sSG          sSB           VSS}
-    {settle_n    SM8   nmos 0.3  0.13 sSB           sSG          VCM           VSS}
-    {settle_n    SM9   nmos 0.6  0.13 sSB           shold_early  VSS           VSS}
+    {settle_n    SM8   nmos 0.3  0.13 sSB           sSG          VB            VSS}
+    {settle_n    SM9   nmos 1.5  0.13 sSB           shold_early  VSS           VSS}
     {settle_n    SM4C  nmos 0.3  0.13 sSG           VDD          scascode      VSS}
     {settle_n    SM4   nmos 0.15 0.13 scascode      shold_late   VSS           VSS}
     {settle_n    SMEN  nmos 0.15 0.13 senable_b     enable       VSS           VSS}
@@ -90,8 +90,8 @@ set boot_devices {
 set bottom_caps {
     {SCGM  1.5  1.5 shelp_mid    VSS}
     {SCHELP 2.0  2.0 shelp       VSS}
-    {SCB   6.0  6.0 sSY          sSB}
-    {SCM6  1.5  1.5 sm6_gate     sSY}
+    {SCB  14.0 14.0 sSY          sSB}
+    {SCM6  2.5  2.5 sm6_gate     sSY}
     {SCEB  2.0  2.0 senable_b    VSS}
     {SCSM  1.5  1.5 sson_mid     VDD}
     {SCSON  2.0  2.0 sson         VSS}
@@ -113,7 +113,7 @@ set boot_caps {
 # that run to the axis
 set rows {
     vitsar_sampler_boot   boot_devices   boot_caps   {VDD VSS enable}
-    vitsar_sampler_switch bottom_devices bottom_caps {VDD VSS VCM enable}
+    vitsar_sampler_switch bottom_devices bottom_caps {VDD VSS VCM VB enable}
 }
 
 # PORTS
@@ -123,4 +123,4 @@ set side_ports {
     VIN@ VIN top   TK@ TK bottom   TKB@ TKB bottom
     X@ X top   ON@ ON bottom   ONB@ ONB bottom   SE@ SE bottom   SEB@ SEB bottom
 }
-set shared_ports {VDD top VSS top VCM top enable bottom}
+set shared_ports {VDD top VSS top VCM top VB top enable bottom}

@@ -260,7 +260,8 @@ proc draw_side {cell devices caps edge_nets} {
         lappend reach(top,$top) $island_x($name)
         set cap_x [expr {$island_x($name) + 0.96}]
     }
-    set width [expr {max($row_end, $cap_x - 0.3) + 0.5}]
+    # the axis straps and the mirrored TopMetal1 straps need room beside the axis
+    set width [expr {max($row_end + 0.5, $cap_x + 1.6)}]
 
     # Tracks are shared by nets whose spans are 1.2 um apart or more, filled
     # from the row outwards in the order of their left ends.

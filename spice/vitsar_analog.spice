@@ -10,7 +10,7 @@ xswn sample settle track ONN ONBN SEN SEBN TKN TKBN VDD VSS vitsar_switch_driver
 * settle gate fall through their normal hold paths at once. The sampler's own
 * power-down (Cb held discharged, X tied to VCM) waits for enable_late, so the
 * bootstrap's hold pull-down is still returned to VSS at that track fall.
-xsampler VINP VINN XP XN VCM
+xsampler VINP VINN XP XN VCM VB
 + PP9 PP8 PP7 PP6 PP5 PP4 PP3 PP2 PP1 PP0 PPD
 + PN9 PN8 PN7 PN6 PN5 PN4 PN3 PN2 PN1 PN0 PND
 + ONP ONBP SEP SEBP TKP TKBP ONN ONBN SEN SEBN TKN TKBN enable_late VDD VSS vitsar_sampler
@@ -59,6 +59,6 @@ xdacnd VSS DBND dac_enable PND VREF VDD VSS vitsar_dac_driver scale=0.00195312
 xcomp XP XN strobe compare_p compare_n VDD VSS vitsar_comparator
 
 * COMMON MODE
-xvcm VREF enable_late VCM VDD VSS vitsar_vcm
+xvcm VREF enable_late VCM VB VDD VSS vitsar_vcm
 
 .ends vitsar_analog

@@ -6,6 +6,7 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=X}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VCM}
+C {iopin.sym} -400 -370 0 0 {name=p10 lab=VB}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=ON}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=ONB}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=SE}
@@ -123,18 +124,18 @@ C {lab_pin.sym} 980 500 0 0 {name=l54 lab=SG}
 C {lab_pin.sym} 1020 530 0 1 {name=l55 lab=VCM}
 C {lab_pin.sym} 1020 500 0 1 {name=l56 lab=VSS}
 T {minimum, see MS1} 940 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=CB model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=CB model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 470 0 0 {name=l57 lab=SY}
 C {lab_pin.sym} 1500 530 0 0 {name=l58 lab=SB}
-T {boost capacitor, about 55 fF: lifts SG to about VCM + 0.87 VDD against the 8 fF on SG and SY; MIM top plate on SY} 1440 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 500 0 0 {name=CSG model=cparasitic C=2f spiceprefix=X}
+T {boost capacitor, about 300 fF: lifts SG to about VB + 0.85 VDD against the 44 fF that the drawn core puts on SG and SY; MIM top plate on SY} 1440 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 500 0 0 {name=CSG model=cparasitic C=28f spiceprefix=X}
 C {lab_pin.sym} 2000 470 0 0 {name=l59 lab=SG}
 C {lab_pin.sym} 2000 530 0 0 {name=l60 lab=VSS}
-T {wire load of SG} 1940 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 500 0 0 {name=CSY model=cparasitic C=2f spiceprefix=X}
+T {wire load of SG, as extracted from the drawn core} 1940 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 500 0 0 {name=CSY model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 2500 470 0 0 {name=l61 lab=SY}
 C {lab_pin.sym} 2500 530 0 0 {name=l62 lab=VSS}
-T {wire load of SY} 2440 550 0 0 0.2 0.2 {}
+T {wire load of SY, as extracted from the drawn core} 2440 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 720 0 1 {name=l63 lab=VDD}
@@ -163,10 +164,10 @@ C {lab_pin.sym} 1480 750 0 0 {name=l76 lab=son}
 C {lab_pin.sym} 1520 780 0 1 {name=l77 lab=SB}
 C {lab_pin.sym} 1520 750 0 1 {name=l78 lab=VSS}
 T {starts the boost} 1440 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 750 0 0 {name=CM6 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 750 0 0 {name=CM6 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 720 0 0 {name=l79 lab=m6_gate}
 C {lab_pin.sym} 2000 780 0 0 {name=l80 lab=SY}
-T {about 3.5 fF: M6 turns on over about 1 ns, so M9 can hold SB} 1940 800 0 0 0.2 0.2 {}
+T {about 9 fF: M6 turns on over about 1 ns, so M9 can hold SB} 1940 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 750 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2520 720 0 1 {name=l81 lab=m6_gate}
@@ -178,16 +179,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 20 970 0 1 {name=l85 lab=SB}
 C {lab_pin.sym} -20 1000 0 0 {name=l86 lab=SG}
-C {lab_pin.sym} 20 1030 0 1 {name=l87 lab=VCM}
+C {lab_pin.sym} 20 1030 0 1 {name=l87 lab=VB}
 C {lab_pin.sym} 20 1000 0 1 {name=l88 lab=VSS}
-T {puts VCM on the bottom plate} -60 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+T {puts VB on the bottom plate. VB has its own divider, so the boost charge is not taken from VCM, which X follows} -60 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 520 970 0 1 {name=l89 lab=SB}
 C {lab_pin.sym} 480 1000 0 0 {name=l90 lab=hold_early}
 C {lab_pin.sym} 520 1030 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 520 1000 0 1 {name=l92 lab=VSS}
-T {bottom plate pull-down, on early and released late; 0.6u holds SB near VSS while SG draws its charge from CB} 440 1050 0 0 0.2 0.2 {}
+T {bottom plate pull-down, on early and released late; 1.5u holds SB near VSS while SG draws its charge from the 300 fF CB} 440 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M4C l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1020 970 0 1 {name=l93 lab=SG}

@@ -28,7 +28,7 @@ xdriver sample settle track on onb se seb tk tkb vdd vss vitsar_switch_driver
 * from the midscale pattern), and the bottom-plate switch has its own bench.
 * A bottom-plate switch with its X on VCM still loads the driver.
 rhold xt vcm 2k
-xload xload vcm on onb se seb enable vdd vss vitsar_bottom_switch
+xload xload vcm vcm on onb se seb enable vdd vss vitsar_bottom_switch
 rload xload vcm 1
 xboot vin tk tkb enable pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld vdd vss vitsar_bootstrap
 

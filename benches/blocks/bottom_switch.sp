@@ -21,7 +21,7 @@ vlink_track track track_in 0
 vlink_enable en enable_in 0
 vlink_vdd vdd supply 0
 xdriver sample settle track on onb se seb tk tkb vdd 0 vitsar_switch_driver
-xsw x cm on onb se seb en vdd 0 vitsar_bottom_switch
+xsw x cm cm on onb se seb en vdd 0 vitsar_bottom_switch
 c_array plate x 3.7p
 c_wire x 0 0.5p
 * TK and TKB carry the gate load of the bootstrapped switch
@@ -38,7 +38,7 @@ vlink_track track track_in 0
 vlink_enable en enable_in 0
 vlink_vdd vdd supply 0
 xdriver sample settle track on onb se seb tk tkb vdd 0 vitsar_switch_driver
-xsw x cm on onb se seb en vdd 0 vitsar_bottom_switch
+xsw x cm cm on onb se seb en vdd 0 vitsar_bottom_switch
 vsense x level 0
 xplain plain onb cm xsw.well sg13_lv_pmos w=0.65u l=0.3u ng=1 m=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u
 vsense_plain plain level 0

@@ -15,7 +15,7 @@ Rreference vref_src vref 100
 Ven en 0 pwl(0 0 1u 0 1.0001u {vdd} 46u {vdd} 46.0001u 0)
 
 * DEVICE UNDER TEST WITH BOTH CDAC SIDES ON X
-Xdut vref en vcm vdd 0 vitsar_vcm
+Xdut vref en vcm vb vdd 0 vitsar_vcm
 Xcdac_p xp 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
 Xcdac_n xn 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
 
@@ -37,7 +37,7 @@ Vtie tie 0 pwl(0 0 40u 0 40.0001u 1)
 .model tie_n sw vt=0.5 vh=0.1 ron=40k roff=1e15
 
 .control
-save v(en) v(vcm) v(xp) v(xn) v(vdd) v(vref) v(vdd_src) v(vref_src)
+save v(en) v(vcm) v(vb) v(xp) v(xn) v(vdd) v(vref) v(vdd_src) v(vref_src)
 + v(xdut.enb) v(xdut.top) i(Vsupply) i(Vreference)
 tran 1n 60u 0 5n
 
@@ -45,6 +45,9 @@ tran 1n 60u 0 5n
 meas tran vcm_final find v(vcm) at=29.9u
 let vcm_v = vcm_final
 echo "vcm_v = $&vcm_v"
+meas tran vb_final find v(vb) at=29.9u
+let vb_v = vb_final
+echo "vb_v = $&vb_v"
 let wake_error = abs(v(vcm) - vcm_final)
 meas tran settled when wake_error=0.5m cross=last from=1u to=29.9u
 let vcm_settle_us = (settled - 1.00005u)*1e6
