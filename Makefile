@@ -46,21 +46,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 layout: build/layout/vitsar_sampler.gds build/layout/vitsar_cdac_tile.gds \
         build/netlists/vitsar_sampler_lvs.spice build/netlists/vitsar_cdac_tile_lvs.spice
 
-build/layout/vitsar_sampler.gds: layout/vitsar_sampler.tcl layout/sampler_cells.tcl
+# Magic exits 0 after a Tcl error, so its log is searched as well
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	$(MAGIC) layout/vitsar_sampler.tcl > build/layout/vitsar_sampler.log 2>&1 || \
-	  { tail -20 build/layout/vitsar_sampler.log; exit 1; }
-	@! grep -A3 '^Error parsing' build/layout/vitsar_sampler.log
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@! grep -A3 '^Error parsing' build/layout/$*.log
 	@test -s $@
 
-build/layout/vitsar_cdac_tile.gds: layout/vitsar_cdac_tile.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	$(MAGIC) layout/vitsar_cdac_tile.tcl > build/layout/vitsar_cdac_tile.log 2>&1 || \
-	  { tail -20 build/layout/vitsar_cdac_tile.log; exit 1; }
-	@! grep -A3 '^Error parsing' build/layout/vitsar_cdac_tile.log
-	@test -s $@
+build/layout/vitsar_sampler.gds: layout/sampler_cells.tcl
 
 # The drawn core is compared against its children's netlists. Estimated wire
 # loads are dropped, because LVS would count them as devices.

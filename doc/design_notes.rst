@@ -93,6 +93,27 @@ Bottom-plate switch
   converge at the slow corner, so the block bench solves it only at fast,
   where the droop row is set.
 
+- Second cut, drawn core. The extraction put 28 fF of wiring on the settle
+  gate and 15 fF on the top plate of its boost capacitor, against the 2 fF
+  each that the schematic estimated. The 6 x 6 um capacitor then boosted only
+  0.55 VDD, X was 32.7 mV from VCM at the sampling edge at slow, and the
+  converter read its ramp end points 33 codes towards midscale (a settling
+  error proportional to the cycle 0 jump acts as a gain error). The
+  capacitor is 14 x 14 um and the schematic carries the extracted loads. A
+  10 x 10 um capacitor still left 1.3 mV.
+- Second cut. The settle boosts drew their charge from VCM at cycle 1, and
+  VCM recovered through the whole hold (2.4 mV/us at its start in the droop
+  bench at fast), which XP and XN followed unequally through the switches'
+  voltage-dependent capacitances. The boosts now take their bottom plate
+  from VB, a separate divider.
+- Second cut, not fixed. With the 14 x 14 um capacitor the bottom plate of
+  the boost is dragged below VSS when the boost starts, so M5 and M8 see
+  about 220 mV over VDD at slow in the block bench. The charge of M6's gate
+  lands on the bottom plate through M5 after M9 has let go and before SG
+  is high enough for M8 to hold the plate at VB. A wider hold device (M9 at
+  1.5 um) and a hold_early that falls over a few ns (a 2 um starving device)
+  brought it only to 201 mV.
+
 CDAC driver
 -----------
 
@@ -124,6 +145,18 @@ CDAC driver
   sequencer now freezes the plate pattern itself until enable_late falls,
   so the driver lost its enable and its sleep pull-down and is the first
   cut's tri-state inverter again.
+
+- Second cut. With equal drivers on binary plates, the many D = 0 plates
+  pulled XP down at dac_enable rising while the MSB plate, held by a single
+  2 um PMOS, followed it, and XP reached -0.14 V at slow. The output devices
+  now scale with their plates (a subcircuit parameter, 1 for the MSB), and
+  the pull-down turns on a stage after the pull-up. XP then stays above
+  18 mV in the same run.
+- Second cut. A released MSB plate waiting on VREF is lifted to about 1.46 V
+  at the start of a full-scale track (see Power-down). The pull-down now has
+  a cascode at the plate with its gate at VDD and takes its data on the
+  rail-side device, so the lifted plate is never across a device with its
+  gate at VSS.
 
 Comparator
 ----------
@@ -243,3 +276,14 @@ Converter runs
   because the divider settles slowly with the wcs resistors. Not fixed
   yet: the switch cannot gain conductance without more leakage, so this
   waits for the gate boost (R10).
+- The droop bench's transient drifts at a rate set by the integration, not
+  only by leakage. The same run at fast gave +0.16, +0.18, -0.10 and
+  -0.73 mV over 9 us with gear and maximum steps of 10, 50, 100 and 2 ns,
+  +1.18 mV with trapezoidal integration and -0.32 mV with backward Euler,
+  each drift linear in time. Part of it was VCM recovering from the settle
+  boosts (now on VB). The bench keeps gear with a 10 ns maximum step, and its
+  figures carry this uncertainty. A check of the droop from the held-state
+  leakage currents was not built.
+- The supply train delay sweep was started on the cells of the first
+  integration and stopped when the cells changed under it; one of its
+  runs at slow (train at 10 ns) stopped with 'timestep too small'.

@@ -162,7 +162,9 @@ against the requirements (D1 to D4). Building it showed that the plain PMOS
 path cannot pull X up from below VCM, so a helper path was added. That
 change, with the drivers holding their state until a delayed enable, went to
 a second reviewer who read only the requirements and the changed plan
-(D5 to D9). Every fix below is in the design.
+(D5 to D9). The drawn core then showed that the settle boost needs a larger
+capacitor and disturbs VCM, and those changes went to a third reviewer on the
+same terms (D10 to D13). Every fix below is in the design.
 
 .. list-table::
    :header-rows: 1
@@ -248,6 +250,41 @@ a second reviewer who read only the requirements and the changed plan
      - The budget is kept as measured figures: plain 7.3, settle 21.7,
        helper 21.7 pA at fast.
      - ``bottom_switch`` bench at fast (``leak_*_pa``).
+   * - D10
+     - The settle boosts took their charge from VCM at cycle 1 (about
+       45 fC a side), and VCM, on its 1 MOhm divider, was still recovering
+       through the hold. XP and XN couple to VCM through the bottom-plate
+       switches' voltage-dependent capacitances, so the recovery showed as
+       a differential drift (VCM moved 2.4 mV/us at the start of the hold
+       in the droop bench at fast). A faster divider alone cannot fix it
+       within the power limit.
+     - serious
+     - The boosts take their bottom plate from VB, a separate 2 MOhm
+       divider with its own 2.4 pF, so none of their charge comes from
+       VCM. VCM stays at 1 MOhm.
+     - ``droop`` row; ``vcm`` bench (``vb_v``).
+   * - D11
+     - The drawn core puts 28 fF on the settle gate and 15 fF on the top
+       of its boost capacitor, so a 55 fF capacitor boosts only 0.55 VDD and
+       X was 32.7 mV from VCM at the sampling edge at slow; the converter
+       read its ramp end points 33 codes towards midscale.
+     - serious
+     - A 14 um x 14 um boost capacitor (about 300 fF) and the extracted
+       loads in the schematic: 0.86 VDD, 0.19 mV at slow.
+     - ``bottom_switch`` bench at slow (``settle_boost_vdd``,
+       ``settle_err_mv``); ``ramp`` at slow on the extracted core.
+   * - D12
+     - A single device discharging the settle gate would see 1.52 V at fast.
+     - moderate
+     - The settle gate falls only through its cascoded pull-down.
+     - ``bottom_switch`` bench at fast (``overstress_mv``).
+   * - D13
+     - With a faster VCM divider, VCM would fall before the plates move at
+       ``enable_late``, and X would go below VSS.
+     - moderate
+     - VCM stays at 1 MOhm and falls only on ``enable_late``.
+     - ``enable`` bench, EN falling in track and in the settle cycle
+       (overstress row).
 
 Repairs of the first cut
 ------------------------
@@ -322,5 +359,6 @@ run. The figures are in ``README.md``.
        built.
      - The helper path, the driver hold and the timing change went to a
        reviewer who read only the requirements and the changed plan
-       (D5 to D9 above); the VCM divider change to a second one (D10 on).
+       (D5 to D9 above); the boost capacitor and VB changes to a third one
+       (D10 to D13).
      - This document.

@@ -42,7 +42,7 @@ set bottom_devices {
     {settle_n    SMON2 nmos 0.15 0.13 sson          senable_b    VSS           VSS}
     {settle_n    SMHN1 nmos 0.15 0.13 shold_early   SE           searly_mid    VSS}
     {settle_n    SMHN2 nmos 0.15 0.13 searly_mid    senable_i    searly_low    VSS}
-    {settle_n    SMHR  nmos 0.15 0.13 searly_low    VDD          VSS           VSS}
+    {settle_n    SMHR  nmos 0.15 2.0  searly_low    VDD          VSS           VSS}
     {settle_n    SMLN1 nmos 0.3  0.13 shold_late    SE           slate_mid     VSS}
     {settle_n    SMLN2 nmos 0.3  0.13 slate_mid     senable_i    VSS           VSS}
 }
@@ -91,7 +91,7 @@ set bottom_caps {
     {SCGM  1.5  1.5 shelp_mid    VSS}
     {SCHELP 2.0  2.0 shelp       VSS}
     {SCB  14.0 14.0 sSY          sSB}
-    {SCM6  2.5  2.5 sm6_gate     sSY}
+    {SCM6  1.5  1.5 sm6_gate     sSY}
     {SCEB  2.0  2.0 senable_b    VSS}
     {SCSM  1.5  1.5 sson_mid     VDD}
     {SCSON  2.0  2.0 sson         VSS}

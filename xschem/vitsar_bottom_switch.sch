@@ -164,10 +164,10 @@ C {lab_pin.sym} 1480 750 0 0 {name=l76 lab=son}
 C {lab_pin.sym} 1520 780 0 1 {name=l77 lab=SB}
 C {lab_pin.sym} 1520 750 0 1 {name=l78 lab=VSS}
 T {starts the boost} 1440 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 750 0 0 {name=CM6 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 750 0 0 {name=CM6 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 720 0 0 {name=l79 lab=m6_gate}
 C {lab_pin.sym} 2000 780 0 0 {name=l80 lab=SY}
-T {about 9 fF: M6 turns on over about 1 ns, so M9 can hold SB} 1940 800 0 0 0.2 0.2 {}
+T {about 3.5 fF: M6 turns on over about 1 ns, so M9 can hold SB} 1940 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 750 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2520 720 0 1 {name=l81 lab=m6_gate}
@@ -310,13 +310,13 @@ C {sg13g2_pr/cap_cmim.sym} 1000 1750 0 0 {name=CEM model=cap_cmim w=1.5e-6 l=1.5
 C {lab_pin.sym} 1000 1720 0 0 {name=l159 lab=early_mid}
 C {lab_pin.sym} 1000 1780 0 0 {name=l160 lab=VSS}
 T {see CSM} 940 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1750 0 0 {name=MHR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1750 0 0 {name=MHR l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1520 1720 0 1 {name=l161 lab=early_low}
 C {lab_pin.sym} 1480 1750 0 0 {name=l162 lab=VDD}
 C {lab_pin.sym} 1520 1780 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 1520 1750 0 1 {name=l164 lab=VSS}
-T {minimum, static gate: slow fall of hold_early} 1440 1800 0 0 0.2 0.2 {}
+T {2u long, static gate: hold_early falls over a few ns, so M9 still holds SB while SG rises} 1440 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1750 0 0 {name=CHE model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1720 0 0 {name=l165 lab=hold_early}
 C {lab_pin.sym} 2000 1780 0 0 {name=l166 lab=VSS}

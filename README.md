@@ -20,60 +20,73 @@ register and the conversion control.
 ```
             VINP              VINN                VREF
               |                 |                   |
-     +--------+--------+ +------+----------+   +----+-------+
-     | vitsar_bootstrap| | vitsar_bootstrap|   | vitsar_vcm |---- VCM
-     |  11 NMOS fingers| |  11 NMOS fingers|   | 2 MOhm,    |     |
-     +--------+--------+ +------+----------+   | clamps     |     |
-              | PP9..PPD        | PN9..PND     +------------+     |
-     +--------+--------+ +------+----------+                      |
+     +--------+--------+ +------+----------+   +----+---------+
+     | vitsar_bootstrap| | vitsar_bootstrap|   | vitsar_vcm   |--- VCM
+     |  11 NMOS fingers| |  11 NMOS fingers|   | VCM 1 MOhm,  |--- VB
+     +--------+--------+ +------+----------+   | VB 2 MOhm    |
+              | PP9..PPD        | PN9..PND     +--------------+
+     +--------+--------+ +------+----------+
      |  vitsar_cdac P  | |  vitsar_cdac N  |<-- 22 x vitsar_dac_driver
-     |  1024 units     | |  1024 units     |    (VREF / VSS / released)
-     +--------+--------+ +------+----------+                      |
-              XP                XN                                |
-              +--- vitsar_bottom_switch x2 (to VCM) --------------+
-              |                 |
+     |  1024 units     | |  1024 units     |    (scaled with the plate)
+     +--------+--------+ +------+----------+
+              XP                XN
+              +--- vitsar_bottom_switch x2 (plain, settle and helper
+              |                 |             paths from X to VCM)
            +--+-----------------+--+
            |   vitsar_comparator   |--> compare_p, compare_n
            +-----------------------+          |
                                               v
-   CLK, EN --> vitsar_seq (SystemVerilog) --> sample, track, dac_enable,
-                                              dac[9:0], strobe, enable,
-                                              dout[9:0], valid
-   sample, track --> vitsar_switch_driver x2 --> bottom switches, bootstrap
+   CLK, EN --> vitsar_seq (SystemVerilog) --> sample, settle, track,
+        ^                                     dac_enable, dac[9:0], strobe,
+        |                                     enable, dout[9:0], valid
+        +-- enable_late <-- vitsar_enable_delay <-- enable
+   sample, settle, track --> vitsar_switch_driver x2 --> bottom switches, bootstraps
 ```
+
+The sampler core (vitsar_sampler: both bootstrapped switches and both
+bottom-plate switches) is drawn in Magic Tcl, mirrored about the P/N axis.
 
 | Cell | Form | Content |
 |---|---|---|
 | vitsar_bootstrap | xschem | bootstrapped NMOS switch, 11 fingers, stacked gate pull-down |
-| vitsar_bottom_switch | xschem | stacked NMOS and PMOS from X to VCM |
-| vitsar_switch_driver | xschem | buffers for sample and track, one per side |
-| vitsar_dac_driver | xschem | tri-state plate driver from VREF to VSS |
+| vitsar_bottom_switch | xschem | plain PMOS path, boosted settle path and helper path from X to VCM |
+| vitsar_switch_driver | xschem | buffers for sample, settle and track, one per side |
+| vitsar_dac_driver | xschem | tri-state plate driver from VREF to VSS, output scaled by a parameter |
+| vitsar_enable_delay | xschem | delayed enable for the ordered power-down |
 | vitsar_comparator | xschem | StrongARM latch with SR latch |
-| vitsar_vcm | xschem | rhigh divider VREF/2 with enable switch, decoupling and clamps |
+| vitsar_vcm | xschem | rhigh dividers for VCM and VB with an enable switch and decoupling |
 | vitsar_cdac | SPICE, typed out by `scripts/gen_cdac.py` | 1024 cap_cmim units per side |
-| vitsar_sampler | SPICE | both bootstrapped switches and both bottom-plate switches |
+| vitsar_sampler | SPICE, drawn by `layout/vitsar_sampler.tcl` | both bootstrapped switches and both bottom-plate switches |
 | vitsar_analog | SPICE | the analog top |
 | vitsar_seq | SystemVerilog | SAR register, conversion control, enable synchroniser |
 
 ## Setting up and running
 
 The machine needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with
-d_cosim, Icarus Verilog 13, xschem, GNU make, Python 3.11 and the sign-off
-command `signoff`, which this project needs but does not provide. Two
-commands do all the set-up on a fresh machine, including the Python
-packages of `requirements.txt` in `.venv`:
+d_cosim, Icarus Verilog 13, xschem, Magic, KLayout, GNU make, Python 3.11
+and the sign-off command `signoff`, which this project needs but does not
+provide. Two commands do all the set-up on a fresh machine, including the
+Python packages of `requirements.txt` in `.venv`:
 
 ```
 make sim     # converts the 8-point ramp at the typical corner and prints the codes
-make test    # what CI runs: pytest, then signoff run, then signoff/pending
+make test    # what CI runs: pytest, then signoff run on both configurations, then signoff/pending
 ```
 
-`make blocks` runs the block benches at the three corners, outside CI.
+| Target | What it runs |
+|---|---|
+| `make layout` | draws the sampler core and the CDAC tile in Magic (GDS in `build/layout`) |
+| `make snapshot` | redraws `doc/vitsar_sampler.png` from the GDS |
+| `make blocks` | the block benches at tt, slow and fast, outside CI |
+| `make crossings` | the block benches at the corner crossings of `sweeps/crossing.toml`, outside CI |
+| `make supply-sweep` | the supply train at ten delays from the clock edge, outside CI |
 
 `signoff run signoff/vitsar.toml` judges every row of the specification over
-the tt, slow and fast corners. Its last line gives the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in `signoff/pending`, which `make test` prints.
+the tt, slow and fast corners; `signoff run signoff/vitsar_sampler.toml`
+judges the drawn core (DRC, LVS, extraction, area and the project's own
+layout rules). The last line of each gives the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`, which `make test` prints.
 
 ## Results
 
