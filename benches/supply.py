@@ -15,9 +15,7 @@ STOP = "30.2u"
 def deck(header, cells, amplitude, delay):
     lines = [f"Vitsar supply steps, {amplitude * 1000:g} mV train delayed {delay}",
              f".include {header}", f".include {cells}",
-             f".param amplitude={amplitude:g} delay={delay}",
-             "* gear: trapezoidal integration stopped on 'timestep too small' under the train",
-             ".options method=gear"]
+             f".param amplitude={amplitude:g} delay={delay}"]
     lines += spice.converter_fixture()
     with open(os.path.join(spice.ROOT, "benches/supply.inc")) as handle:
         lines += handle.read().splitlines()

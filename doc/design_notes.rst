@@ -276,6 +276,9 @@ Converter runs
   because the divider settles slowly with the wcs resistors. Not fixed
   yet: the switch cannot gain conductance without more leakage, so this
   waits for the gate boost (R10).
+- Second cut. The ramp at slow stopped with 'timestep too small' at 56 us
+  under trapezoidal integration, as the supply bench had under its train.
+  Every run now uses gear integration with reltol 1e-4.
 - The droop bench's transient drifts at a rate set by the integration, not
   only by leakage. The same run at fast gave +0.16, +0.18, -0.10 and
   -0.73 mV over 9 us with gear and maximum steps of 10, 50, 100 and 2 ns,
