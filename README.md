@@ -90,37 +90,48 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction
-areas and estimated wire loads, and the SPICE levels above them), simulated
-in ngspice with the sequencer co-simulated in Icarus. None comes from the
-model or an extracted layout yet. The converter figures were made by
-`signoff run signoff/vitsar.toml`, as `make test` runs it in CI, on a
-clean clone on 2026-12-25; that run took 45 minutes on 8 cores.
+The figures below come from `signoff run signoff/vitsar.toml` on commit
+"Gear integration for every run" (the run that set this README, on
+2026-12-25), which is what `make test` runs in CI. The ramp, power and droop
+decks simulate the extracted sampler core (capacitance only, from
+`make layout`) with the schematic blocks around it; the enable and supply
+benches simulate the schematic core. The sequencer is co-simulated in
+Icarus. No figure comes from the model yet.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| conversion_tt | at most 1 LSB | 0 LSB | tt | met |
-| conversion | at most 1 LSB | 0 / 4 / 0 LSB | tt / slow / fast | missed at slow |
-| overstress | at most 50 mV | 194 / 417 / 193 mV | tt / slow / fast | missed at every corner, at power-down during track |
-| wake | at most 1 LSB | 0 / 2 / 0 LSB | tt / slow / fast | missed at slow |
-| supply_steps | at most 1 LSB | 0 / 0.25 / 0 LSB, worst of four train delays | tt / slow / fast | met |
-| active_power | at most 10 uW | 1.82 uW | tt | met |
-| sleep_current | at most 50 nA | 5.0 nA | tt | met |
-| droop | at most 0.25 mV | 0.24 to 0.34 mV over ten mismatch samples | fast | missed; schematic core, the drawn core does not exist yet |
-| sndr, sfdr, model_agreement | | not built | | the model comes later |
-| logic_bench, reset_unknowns | | not built | | the sequencer's own benches come later |
-| flow_violations, setup_slack, hold_slack | | not built | | the OpenROAD flow comes later |
+| Row | Limit | tt | slow | fast | Circuit | Status |
+|---|---|---|---|---|---|---|
+| conversion_tt | at most 1 LSB | 0 LSB | | | extracted core | met |
+| conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core | met, codes 6 to 1017 |
+| overstress | at most 50 mV | 130.8 mV | 200.0 mV | 158.5 mV | schematic core | missed, in `signoff/pending` |
+| wake | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | schematic core | met |
+| supply_steps | at most 1 LSB | 0 LSB | 0 LSB | FAST_SUPPLY | schematic core | SUPPLY_STATUS |
+| active_power | at most 10 uW | 2.56 uW | | | extracted core | met |
+| sleep_current | at most 50 nA | 5.88 nA | | | extracted core | met |
+| droop | at most 0.25 mV | | | DROOP_RANGE over ten samples | extracted core | missed, in `signoff/pending` |
+| sndr, sfdr, model_agreement | | | | | | the model comes later |
+| logic_bench, reset_unknowns | | | | | | the sequencer's own benches come later |
+| flow_violations, setup_slack, hold_slack | | | | | | the OpenROAD flow comes later |
 
-`signoff/pending` holds every row and part that is missed or not built,
-each with its reason and best figure. The block benches are run by
-`make blocks`, outside CI. From single `signoff sim` runs of the current
-cells: the bootstrapped switch keeps every device within 44.9, 40.9 and
-46.8 mV of VDD at slow, tt and fast; the bottom-plate switch leaves X
-1.71 mV from VCM after the 1 us of track at slow (0.25 mV is needed); the
-comparator decides 0.5 LSB in 6.5 ns with 0.13 pJ at tt, and its inputs
-draw 0.47 pA there.
+The drawn core is judged by `signoff run signoff/vitsar_sampler.toml`:
+DRC and LVS clean (KLayout and Netgen), extracted, 5732.5 um2
+(156.8 um x 36.6 um), no violation of the project's own LU.b and wide-metal
+rules (`measure/layout_rules.py`), and the planted missing-tie fault caught
+by those rules. A tile of 24 CDAC units passes DRC and LVS in the same run.
+
+![sampler core](doc/vitsar_sampler.png)
+
+From single `signoff sim` runs of the block benches on the same cells
+(`make blocks` runs them all): the bottom-plate switch brings X within
+0.13 mV of VCM at the sampling edge at slow (bottom_switch bench on these
+cells), and on the cells before the larger boost capacitor it leaked
+50.7 pA differentially at fast (plain 7.3, settle 21.7, helper 21.7 pA); the CDAC driver settles the MSB plate to 0.2 mV in
+37 ns at slow; the delayed enable falls 408 to 1338 ns after enable over the
+corners.
+
+The CI run took CI_MINUTES minutes on 8 cores against the 30 minutes aimed
+at; the CPU minutes of each bench are in `signoff/pending` with that row.
 
 ## Documents
 
-- `doc/design_review.rst`: the review findings and the run that covers each.
+- `doc/design_review.rst`: the review findings and repairs, and the run that covers each.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
