@@ -36,11 +36,13 @@ them at the tt, slow and fast corners, outside CI.
        held only by a slow switch, pushing X about 0.25 V below VSS.
      - serious
      - The sequencer sets the midscale trial code and raises sample at
-       cycle 19, and releases the drivers half a cycle later, so X moves
-       at most 0.45 V. The first conversion after enable, which samples
-       while VCM still rises, keeps the plates released.
+       cycle 14 (cycle 19 in the first cut, see D5), and releases the
+       drivers at cycle 19 falling, so X moves at most 0.45 V. The first
+       conversion after enable, which samples while VCM still rises, holds
+       the midscale pattern and gives no valid.
      - ``enable`` bench, conversions alternating between +0.9 and -0.9 of
-       full scale (overstress row).
+       full scale, and after the last wake from +0.9 to -1.0 and -1.0 to
+       +1.0 of full scale (overstress row).
    * - R3
      - Lifting the bottom plate of a charged Cb with a strong pull-up drives
        Y to about 2 V; pulling it down at wake with Cb empty forward-biases
@@ -122,8 +124,9 @@ them at the tt, slow and fast corners, outside CI.
      - Ramp points on codes 64, 192, ... 960 leave the six low bits all 0,
        so swapped low bits or a wrong unit count pass unseen.
      - serious
-     - The ramp codes (71, 187, 336, 436, 582, 695, 824, 948) give every
-       bit both values and each bit its own pattern.
+     - The ramp codes (6, 187, 336, 436, 582, 695, 824, 1017) give every
+       bit both values and each bit its own pattern, and reach within 6
+       codes of either end of the range.
      - ``tests/test_ramp_points.py``; ``ramp`` bench.
    * - S2
      - The X clamps of the VCM divider leak unequally when XP and XN sit on
@@ -137,8 +140,10 @@ them at the tt, slow and fast corners, outside CI.
      - The supply train meets every clock edge at one phase, so a single
        run may miss the phase that hurts.
      - moderate
-     - The train runs at delays of 0, 2, 20 and 45 ns from the clock edge
-       and the bench reports the largest mean shift.
+     - The first cut ran the train at delays of 0, 2, 20 and 45 ns from the
+       clock edge. CI keeps 20 and 45 ns on two inputs half an LSB apart and
+       reports the largest mean shift; ``make supply-sweep`` runs ten
+       delays outside CI (not yet run on these cells).
      - ``supply`` bench (supply_steps row).
    * - S4
      - valid marks the first conversion after enable, taken while VCM
@@ -147,7 +152,8 @@ them at the tt, slow and fast corners, outside CI.
      - valid stays low for the first conversion after enable and is a
        one-cycle pulse from cycle 14 of each later one.
      - ``ramp`` and ``enable`` benches count the valid readings (8 of 9
-       and 3 of 4 conversions). The logic bench is not built yet and is
+       conversions in the ramp; none while the enable bench's power-downs
+       interrupt and six after its last wake). The logic bench is not built yet and is
        listed in ``signoff/pending``.
 
 Review of the second cut

@@ -104,10 +104,10 @@ Icarus. No figure comes from the model yet.
 | conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core | met, codes 6 to 1017 |
 | overstress | at most 50 mV | 130.8 mV | 200.0 mV | 158.5 mV | schematic core | missed, in `signoff/pending` |
 | wake | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | schematic core | met |
-| supply_steps | at most 1 LSB | 0 LSB | 0 LSB | FAST_SUPPLY | schematic core | SUPPLY_STATUS |
+| supply_steps | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic core | met, worst of the 20 and 45 ns train delays |
 | active_power | at most 10 uW | 2.56 uW | | | extracted core | met |
 | sleep_current | at most 50 nA | 5.88 nA | | | extracted core | met |
-| droop | at most 0.25 mV | | | DROOP_RANGE over ten samples | extracted core | missed, in `signoff/pending` |
+| droop | at most 0.25 mV | | | 0.19 to 0.32 mV over ten samples (nominal 0.16 mV) | extracted core | missed, in `signoff/pending` |
 | sndr, sfdr, model_agreement | | | | | | the model comes later |
 | logic_bench, reset_unknowns | | | | | | the sequencer's own benches come later |
 | flow_violations, setup_slack, hold_slack | | | | | | the OpenROAD flow comes later |
@@ -124,12 +124,15 @@ From single `signoff sim` runs of the block benches on the same cells
 (`make blocks` runs them all): the bottom-plate switch brings X within
 0.13 mV of VCM at the sampling edge at slow (bottom_switch bench on these
 cells), and on the cells before the larger boost capacitor it leaked
-50.7 pA differentially at fast (plain 7.3, settle 21.7, helper 21.7 pA); the CDAC driver settles the MSB plate to 0.2 mV in
-37 ns at slow; the delayed enable falls 408 to 1338 ns after enable over the
+50.7 pA differentially at fast (plain 7.3, settle 21.7, helper 21.7 pA);
+the CDAC driver settles the MSB plate to 0.2 mV in 37 ns at slow; the delayed enable falls 408 to 1338 ns after enable over the
 corners.
 
-The CI run took CI_MINUTES minutes on 8 cores against the 30 minutes aimed
-at; the CPU minutes of each bench are in `signoff/pending` with that row.
+The converter's sign-off run took 44 minutes for its rows, plus the ten
+droop runs of the planted fault, on 8 cores, against the 30 minutes aimed
+at. The minutes of each run are in `signoff/pending` under ci_time. The
+crossing runs and the supply train sweep were not run in this state of the
+cells, and are listed there too.
 
 ## Documents
 
