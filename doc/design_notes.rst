@@ -219,15 +219,19 @@ Power-down
   remaining candidates are weak paths whose gates are unbiased in sleep.
 - In the same case the hold pull-down of the bootstrapped switch on the side
   whose input is at 0 V sees 208 to 265 mV over VDD a few nanoseconds after
-  track and enable fall together. Not fixed yet.
+  track and enable fall together. The sampler now powers down on
+  enable_late, so its hold pull-down is still returned to VSS when track
+  falls with enable, and the enable bench no longer names the bootstrapped
+  switch as its worst instance.
 - At dac_enable rising, the CDAC driver pulls its D = 0 plates down at once
   while its PMOS turns on late through the slow enable chain, and a
   released LSB plate that was driven low kicks to about -60 mV. Both were
   seen on the whole analog top. Both output devices now take the buffered
-  dac_enable, so they turn on together. The whole array released at
-  0.95 V and driven to the MSB trial code on a floating X now kicks no
-  plate more than 13.7, 22.5 and 25.2 mV past a rail at slow, tt and fast
-  (dac_driver bench).
+  dac_enable, the pull-down a stage after the pull-up, and the output
+  devices scale with their plates (see CDAC driver). The whole array released at
+  0.95 V and driven to the MSB trial code on a floating X kicks no plate
+  more than 13.6 mV past a rail at slow with the final cell (dac_driver
+  bench), and 25.6 mV at fast in the run before the scaling.
 - Enable alone does not discharge G while track is high. With enable
   falling in track and track held high, G stayed at 1.80 V for 1.5 us at
   slow in the bootstrap bench, and with track falling at the same instant
@@ -273,9 +277,8 @@ Converter runs
   and again from midscale to the new input when track rises at cycle 0,
   which leaves it only the 1.0 us of track. The bottom-plate switch was
   sized for 1.5 us, and VCM itself still rose by about 4 mV/us there,
-  because the divider settles slowly with the wcs resistors. Not fixed
-  yet: the switch cannot gain conductance without more leakage, so this
-  waits for the gate boost (R10).
+  because the divider settles slowly with the wcs resistors. The second
+  cut, with its boosted settle path, reads every ramp code right at slow.
 - Second cut. The ramp at slow stopped with 'timestep too small' at 56 us
   under trapezoidal integration, as the supply bench had under its train.
   Every run now uses gear integration with reltol 1e-4.
