@@ -128,9 +128,10 @@ cells), and on the cells before the larger boost capacitor it leaked
 the CDAC driver settles the MSB plate to 0.2 mV in 37 ns at slow; the delayed enable falls 408 to 1338 ns after enable over the
 corners.
 
-The converter's sign-off run took 44 minutes for its rows, plus the ten
-droop runs of the planted fault, on 8 cores, against the 30 minutes aimed
-at. The minutes of each run are in `signoff/pending` under ci_time. The
+`.ci/run` on a clean clone (commit "Pending list from the whole run") ended
+SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn core, with the
+same figures; `make test` took 49 minutes on 8 cores, against the 30 minutes
+aimed at. The minutes of each run are in `signoff/pending` under ci_time. The
 crossing runs and the supply train sweep were not run in this state of the
 cells, and are listed there too.
 
