@@ -102,8 +102,8 @@ module vitsar_seq (
   // PLATE PATTERN
   // EN stops every clocked update, so the pattern stays frozen until the
   // analog top has discharged its boosted gates and lowers enable_late. Only
-  // then does the reset set the midscale pattern, which the drivers force
-  // on their own while enable_late is low.
+  // then does the reset set the midscale pattern with dac_enable high, which
+  // the drivers hold on the plates in sleep.
   always_ff @(posedge CLK or negedge enable_late)
     if (!enable_late)
       midscale <= 1'b1;
