@@ -63,11 +63,43 @@ Rbias_xa xa 0 1t
 .ic v(xa)=0.5 v(a9)=0.95 v(a8)=0.95 v(a7)=0.95 v(a6)=0.95 v(a5)=0.95 v(a4)=0.95 v(a3)=0.95
 + v(a2)=0.95 v(a1)=0.95 v(a0)=0.95 v(ad)=0.95
 
+* WHOLE ARRAY THROUGH SAR STEPS AT -1.0 OF FULL SCALE, OWN SUPPLIES
+* Every plate starts at VSS with X at 0.45 V, as after a -1.0 FS track. The
+* drivers take the MSB trial code at 50 ns and step down twice, at 600 ns
+* (bit 9 to 0, bit 8 to 1) and at 1100 ns (bit 8 to 0, bit 7 to 1). At each
+* step a high plate falls while a smaller one rises, so X dips, and the plates
+* held at VSS are pulled below it through their share of the array.
+Vsupply_steps vdd_steps_src 0 {vdd}
+Rsupply_steps vdd_steps_src vdd_steps 1
+Vreference_steps vref_steps_src 0 {vref}
+Rreference_steps vref_steps_src vref_steps 100
+Vde_steps de_steps 0 pwl(0 0 50n 0 50.1n {vdd})
+Vs9 s9 0 pwl(0 {vdd} 600n {vdd} 600.1n 0)
+Vs8 s8 0 pwl(0 0 600n 0 600.1n {vdd} 1100n {vdd} 1100.1n 0)
+Vs7 s7 0 pwl(0 0 1100n 0 1100.1n {vdd})
+Xb9 s9 db9 de_steps b9 vref_steps vdd_steps 0 vitsar_dac_driver
+Xb8 s8 db8 de_steps b8 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.5
+Xb7 s7 db7 de_steps b7 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.25
+Xb6 0 db6 de_steps b6 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.125
+Xb5 0 db5 de_steps b5 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.0625
+Xb4 0 db4 de_steps b4 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.03125
+Xb3 0 db3 de_steps b3 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.015625
+Xb2 0 db2 de_steps b2 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.0078125
+Xb1 0 db1 de_steps b1 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.00390625
+Xb0 0 db0 de_steps b0 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.00195312
+Xbd 0 dbd de_steps bd vref_steps vdd_steps 0 vitsar_dac_driver scale=0.00195312
+Xsteps xb b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 vitsar_cdac
+Xwire_xb xb 0 cparasitic c=500f
+Rbias_xb xb 0 1t
+.ic v(xb)=0.45 v(b9)=0 v(b8)=0 v(b7)=0 v(b6)=0 v(b5)=0 v(b4)=0 v(b3)=0
++ v(b2)=0 v(b1)=0 v(b0)=0 v(bd)=0
+
 .control
 save v(d) v(db) v(de) v(p9) v(pn) v(vdd) v(vref) v(vdd_src) v(vref_src) v(vdd_aux) v(vref_aux)
 + v(xdut.gp) v(xdut.r) v(xdut.s1) v(xdut.x) v(xdut.xb) v(xdut.ng) v(xdut.nm) v(xdut.xbb)
 + i(Vsupply) i(Vreference) i(Vhold_lo) i(Vhold_mid) i(Vhold_hi)
 + v(xa) v(a9) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(ad)
++ v(vref_steps) v(xb) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bd)
 tran 0.05n 2100n 0 0.5n
 
 * SETTLING TO 0.2 MV
@@ -125,6 +157,24 @@ foreach plate a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 ad
   if below > kick
     let kick = below
   end
+end
+let array_kick_mv = 1000*kick
+echo "array_kick_mv = $&array_kick_mv"
+let kick_steps = -10
+foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
+  let above = vecmax(v($plate) - v(vref_steps))
+  let below = vecmax(-v($plate))
+  if above > kick_steps
+    let kick_steps = above
+  end
+  if below > kick_steps
+    let kick_steps = below
+  end
+end
+let step_kick_mv = 1000*kick_steps
+echo "step_kick_mv = $&step_kick_mv"
+if kick_steps > kick
+  let kick = kick_steps
 end
 let plate_kick_mv = 1000*kick
 echo "plate_kick_mv = $&plate_kick_mv"
