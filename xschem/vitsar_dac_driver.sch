@@ -17,21 +17,21 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VREF}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=PLATE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {2u at scale 1 (MSB): settles to 0.2 mV in about 37 ns at slow. The output devices scale with the plate, so every plate moves with the same time constant. Source at VREF, n-well at VDD} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNE l=0.13u w='max(1u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(1u*scale,0.15u)' ad='0.34u*max(1u*scale,0.15u)' ps='2*(max(1u*scale,0.15u)+0.34u)' pd='2*(max(1u*scale,0.15u)+0.34u)'}
+T {2u at scale 1 (MSB). The output devices scale with the plate, so every plate moves with the same time constant. Source at VREF, n-well at VDD} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNE l=0.13u w='max(2u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(2u*scale,0.15u)' ad='0.34u*max(2u*scale,0.15u)' ps='2*(max(2u*scale,0.15u)+0.34u)' pd='2*(max(2u*scale,0.15u)+0.34u)'}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=PLATE}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=r}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VSS}
-T {1u: cascode with its gate at VDD. A released plate kicked above VDD at the start of track then sees VDD across no device, since r stops near VDD - Vth} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNO l=0.13u w='max(1.5u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(1.5u*scale,0.15u)' ad='0.34u*max(1.5u*scale,0.15u)' ps='2*(max(1.5u*scale,0.15u)+0.34u)' pd='2*(max(1.5u*scale,0.15u)+0.34u)'}
+T {2u: cascode with its gate at VDD, in series with the hold device. Wider tunnels more gate current into a released low plate (4u: 100 pA at tt). A released plate kicked above VDD at the start of track then sees VDD across no device, since r stops near VDD - Vth} 560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNO l=0.13u w='max(0.3u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(0.3u*scale,0.15u)' ad='0.34u*max(0.3u*scale,0.15u)' ps='2*(max(0.3u*scale,0.15u)+0.34u)' pd='2*(max(0.3u*scale,0.15u)+0.34u)'}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=r}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=ng}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=VSS}
-T {1.5u: pulls the plate down when enabled with D low; with MNE in series the fall settles faster than the rise} 1060 40 0 0 0.2 0.2 {}
+T {0.3u: switches the plate down when enabled with D low. Kept weak, so X moves slowly enough for the held plates to follow it} 1060 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 250 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 520 220 0 1 {name=l21 lab=VDD}
@@ -196,3 +196,54 @@ C {sg13g2_pr/cap_cpara.sym} 500 3000 0 0 {name=CWXBB model=cparasitic C=1f spice
 C {lab_pin.sym} 500 2970 0 1 {name=l230 lab=xbb}
 C {lab_pin.sym} 500 3030 0 1 {name=l231 lab=VSS}
 T {estimated wire load of an inner net, about 10 um} 560 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3250 0 0 {name=MNH l=0.13u w='max(1.2u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(1.2u*scale,0.15u)' ad='0.34u*max(1.2u*scale,0.15u)' ps='2*(max(1.2u*scale,0.15u)+0.34u)' pd='2*(max(1.2u*scale,0.15u)+0.34u)'}
+C {lab_pin.sym} 20 3220 0 1 {name=l232 lab=r}
+C {lab_pin.sym} -20 3250 0 0 {name=l233 lab=h}
+C {lab_pin.sym} 20 3280 0 1 {name=l234 lab=VSS}
+C {lab_pin.sym} 20 3250 0 1 {name=l235 lab=VSS}
+T {1.2u: holds the low plate once it has switched, about three times stiffer than the switching path. MNO and MNH together are no wider than the old pull-down, so a released plate leaks no more. The kick of a held plate scales with its hold time constant over the time X takes to move} 60 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3250 0 0 {name=MPHB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 520 3220 0 1 {name=l236 lab=VDD}
+C {lab_pin.sym} 480 3250 0 0 {name=l237 lab=ng}
+C {lab_pin.sym} 520 3280 0 1 {name=l238 lab=hb}
+C {lab_pin.sym} 520 3250 0 1 {name=l239 lab=VDD}
+T {0.3u: raises hb at once when ng falls, so the hold lets go as the switching device turns off} 560 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3250 0 0 {name=MNHB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1020 3220 0 1 {name=l240 lab=rd}
+C {lab_pin.sym} 980 3250 0 0 {name=l241 lab=ng}
+C {lab_pin.sym} 1020 3280 0 1 {name=l242 lab=VSS}
+C {lab_pin.sym} 1020 3250 0 1 {name=l243 lab=VSS}
+T {0.15u: lowers hb through RH} 1060 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 3250 0 0 {name=RH w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 3220 0 1 {name=l244 lab=hb}
+C {lab_pin.sym} 1500 3280 0 1 {name=l245 lab=rd}
+T {rhigh 0.5u wide, about 270 kOhm. With CHB the hold turns on 12 to 36 ns after ng rises, after the switching plate has moved. It sits on the hb side of MNHB, since its own capacitance at the device side took the charge of hb at once} 1560 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3500 0 0 {name=CHB model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3470 0 1 {name=l246 lab=hb}
+C {lab_pin.sym} 0 3530 0 1 {name=l247 lab=VSS}
+T {about 75 fF: sets the hold delay with RH. A capacitor costs less area than more resistor} 60 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3500 0 0 {name=MPH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 520 3470 0 1 {name=l248 lab=VDD}
+C {lab_pin.sym} 480 3500 0 0 {name=l249 lab=hb}
+C {lab_pin.sym} 520 3530 0 1 {name=l250 lab=h}
+C {lab_pin.sym} 520 3500 0 1 {name=l251 lab=VDD}
+T {0.3u: h inverter} 560 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3500 0 0 {name=MNH2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1020 3470 0 1 {name=l252 lab=h}
+C {lab_pin.sym} 980 3500 0 0 {name=l253 lab=hb}
+C {lab_pin.sym} 1020 3530 0 1 {name=l254 lab=VSS}
+C {lab_pin.sym} 1020 3500 0 1 {name=l255 lab=VSS}
+T {0.3u: h inverter, turns the hold off a stage after ng falls} 1060 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 3500 0 0 {name=CWH model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 3470 0 1 {name=l256 lab=h}
+C {lab_pin.sym} 1500 3530 0 1 {name=l257 lab=VSS}
+T {estimated wire load of an inner net, about 10 um} 1560 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3750 0 0 {name=CWRD model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 3720 0 1 {name=l258 lab=rd}
+C {lab_pin.sym} 0 3780 0 1 {name=l259 lab=VSS}
+T {estimated wire load of an inner net, about 10 um} 60 3790 0 0 0.2 0.2 {}

@@ -97,6 +97,7 @@ Rbias_xb xb 0 1t
 .control
 save v(d) v(db) v(de) v(p9) v(pn) v(vdd) v(vref) v(vdd_src) v(vref_src) v(vdd_aux) v(vref_aux)
 + v(xdut.gp) v(xdut.r) v(xdut.s1) v(xdut.x) v(xdut.xb) v(xdut.ng) v(xdut.nm) v(xdut.xbb)
++ v(xdut.h) v(xdut.hb) v(xdut.rd)
 + i(Vsupply) i(Vreference) i(Vhold_lo) i(Vhold_mid) i(Vhold_hi)
 + v(xa) v(a9) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(ad)
 + v(vref_steps) v(xb) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bd)
@@ -190,6 +191,8 @@ foreach pair v(xdut.gp)-v(vref) v(xdut.gp)-v(p9) v(p9)-v(vref) v(vdd)-v(xdut.r) 
 + v(xdut.x)-v(xdut.gp) v(d)-v(xdut.s1) v(xdut.gp)-v(xdut.s1) v(xdut.x)-v(xdut.s1) v(xdut.s1)
 + v(xdut.nm)-v(vdd) v(xdut.xbb)-v(xdut.nm) v(d)-v(xdut.ng) v(d)-v(xdut.nm) v(xdut.ng)-v(xdut.nm)
 + v(xdut.xbb)-v(xdut.ng) v(xdut.xbb)-v(vdd) v(xdut.x)-v(xdut.xbb) v(xdut.xbb)
++ v(xdut.h) v(xdut.h)-v(xdut.r) v(xdut.ng)-v(vdd) v(xdut.hb) v(xdut.hb)-v(vdd) v(xdut.hb)-v(xdut.ng)
++ v(xdut.rd) v(xdut.rd)-v(xdut.ng) v(xdut.h)-v(vdd) v(xdut.h)-v(xdut.hb)
   let excess = vecmax(abs($pair) - v(vdd))
   if excess > worst
     let worst = excess
