@@ -13,9 +13,10 @@ set bottom_devices {
     {settle_vdd  SMIP  pmos 0.3  0.13 senable_i     senable_b    VDD           VDD}
     {settle_vdd  SMOP1 pmos 0.3  0.13 sson_mid      senable_b    VDD           VDD}
     {settle_vdd  SMOP2 pmos 0.3  0.13 sson          SEB          sson_mid      VDD}
-    {settle_vdd  SMHP1 pmos 0.3  0.13 shold_early   SE           VDD           VDD}
-    {settle_vdd  SMHP2 pmos 0.3  0.13 shold_early   senable_i    VDD           VDD}
-    {settle_vdd  SMLR  pmos 0.15 0.13 slate_high    VSS          VDD           VDD}
+    {settle_vdd  SMHP1 pmos 0.3  0.13 shold_early   sson         searly_high   VDD}
+    {settle_vdd  SMHP2 pmos 0.3  0.13 shold_early   senable_i    searly_high   VDD}
+    {settle_vdd  SMHRP pmos 0.15 1.0  searly_high   VSS          VDD           VDD}
+    {settle_vdd  SMLR  pmos 0.3  2.0  slate_high    VSS          VDD           VDD}
     {settle_vdd  SMLP1 pmos 0.15 0.13 shold_late    SE           slate_high    VDD}
     {settle_vdd  SMLP2 pmos 0.15 0.13 shold_late    senable_i    slate_high    VDD}
     {settle_y    SM3   pmos 0.15 0.13 sSY           sSG          VDD           sSY}
@@ -40,9 +41,9 @@ set bottom_devices {
     {settle_n    SMIN  nmos 0.15 0.13 senable_i     senable_b    VSS           VSS}
     {settle_n    SMON1 nmos 0.15 0.13 sson          SEB          VSS           VSS}
     {settle_n    SMON2 nmos 0.15 0.13 sson          senable_b    VSS           VSS}
-    {settle_n    SMHN1 nmos 0.15 0.13 shold_early   SE           searly_mid    VSS}
+    {settle_n    SMHN1 nmos 0.15 0.13 shold_early   sson         searly_mid    VSS}
     {settle_n    SMHN2 nmos 0.15 0.13 searly_mid    senable_i    searly_low    VSS}
-    {settle_n    SMHR  nmos 0.15 2.0  searly_low    VDD          VSS           VSS}
+    {settle_n    SMHR  nmos 0.3  4.0  searly_low    VDD          VSS           VSS}
     {settle_n    SMLN1 nmos 0.3  0.13 shold_late    SE           slate_mid     VSS}
     {settle_n    SMLN2 nmos 0.3  0.13 slate_mid     senable_i    VSS           VSS}
 }
@@ -96,9 +97,9 @@ set bottom_caps {
     {SCSM  1.5  1.5 sson_mid     VDD}
     {SCSON  2.0  2.0 sson         VSS}
     {SCEM  1.5  1.5 searly_mid   VSS}
-    {SCHE  2.0  2.0 shold_early  VSS}
+    {SCHE  2.8  2.8 shold_early  VSS}
     {SCLM  1.5  1.5 slate_mid    VSS}
-    {SCHL  2.0  2.0 shold_late   VSS}
+    {SCHL  2.8  2.8 shold_late   VSS}
 }
 
 set boot_caps {

@@ -280,14 +280,14 @@ C {lab_pin.sym} 1500 1530 0 0 {name=l142 lab=VSS}
 T {about 6 fF: holds son when SB jumps under M5} 1440 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MHP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2020 1470 0 1 {name=l143 lab=VDD}
-C {lab_pin.sym} 1980 1500 0 0 {name=l144 lab=SE}
+C {lab_pin.sym} 2020 1470 0 1 {name=l143 lab=early_high}
+C {lab_pin.sym} 1980 1500 0 0 {name=l144 lab=son}
 C {lab_pin.sym} 2020 1530 0 1 {name=l145 lab=hold_early}
 C {lab_pin.sym} 2020 1500 0 1 {name=l146 lab=VDD}
-T {hold_early rises at once when SE or enable falls} 1940 1550 0 0 0.2 0.2 {}
+T {hold_early = NAND(son, enable_i): falls only after son has opened M5, so M9 holds SB while SG rises} 1940 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1500 0 0 {name=MHP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2520 1470 0 1 {name=l147 lab=VDD}
+C {lab_pin.sym} 2520 1470 0 1 {name=l147 lab=early_high}
 C {lab_pin.sym} 2480 1500 0 0 {name=l148 lab=enable_i}
 C {lab_pin.sym} 2520 1530 0 1 {name=l149 lab=hold_early}
 C {lab_pin.sym} 2520 1500 0 1 {name=l150 lab=VDD}
@@ -295,7 +295,7 @@ T {see MHP1} 2440 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1750 0 0 {name=MHN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 1720 0 1 {name=l151 lab=hold_early}
-C {lab_pin.sym} -20 1750 0 0 {name=l152 lab=SE}
+C {lab_pin.sym} -20 1750 0 0 {name=l152 lab=son}
 C {lab_pin.sym} 20 1780 0 1 {name=l153 lab=early_mid}
 C {lab_pin.sym} 20 1750 0 1 {name=l154 lab=VSS}
 T {hold_early falls late} -60 1800 0 0 0.2 0.2 {}
@@ -310,24 +310,24 @@ C {sg13g2_pr/cap_cmim.sym} 1000 1750 0 0 {name=CEM model=cap_cmim w=1.5e-6 l=1.5
 C {lab_pin.sym} 1000 1720 0 0 {name=l159 lab=early_mid}
 C {lab_pin.sym} 1000 1780 0 0 {name=l160 lab=VSS}
 T {see CSM} 940 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1750 0 0 {name=MHR l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1750 0 0 {name=MHR l=4.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1520 1720 0 1 {name=l161 lab=early_low}
 C {lab_pin.sym} 1480 1750 0 0 {name=l162 lab=VDD}
 C {lab_pin.sym} 1520 1780 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 1520 1750 0 1 {name=l164 lab=VSS}
-T {2u long, static gate: hold_early falls over a few ns, so M9 still holds SB while SG rises} 1440 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1750 0 0 {name=CHE model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+T {long, static gate: hold_early falls over a few ns, so M9 still holds SB while SG rises. 0.3 um wide for its channel capacitance, which holds early_low against the MHN2 gate edge (47 mV under VSS at 0.15 um)} 1440 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1750 0 0 {name=CHE model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1720 0 0 {name=l165 lab=hold_early}
 C {lab_pin.sym} 2000 1780 0 0 {name=l166 lab=VSS}
-T {about 6 fF, sets the M9 release with MHR} 1940 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1750 0 0 {name=MLR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+T {about 12 fF, sets the M9 edges with MHR and MHRP. Slower than this, SB dipped 41 mV under VSS at slow as M5 opened} 1940 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1750 0 0 {name=MLR l=2.0u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 2520 1720 0 1 {name=l167 lab=VDD}
 C {lab_pin.sym} 2480 1750 0 0 {name=l168 lab=VSS}
 C {lab_pin.sym} 2520 1780 0 1 {name=l169 lab=late_high}
 C {lab_pin.sym} 2520 1750 0 1 {name=l170 lab=VDD}
-T {minimum, static gate: slow rise of hold_late} 2440 1800 0 0 0.2 0.2 {}
+T {long, static gate: hold_late rises after hold_early, so M4 pulls SG down only once SB has brought it below VDD. 0.3 um wide for its channel capacitance, which holds late_high against the MLP1 gate edge (43 mV over VDD at 0.15 um)} 2440 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MLP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 1970 0 1 {name=l171 lab=late_high}
@@ -360,7 +360,14 @@ C {sg13g2_pr/cap_cmim.sym} 2000 2000 0 0 {name=CLM model=cap_cmim w=1.5e-6 l=1.5
 C {lab_pin.sym} 2000 1970 0 0 {name=l187 lab=late_mid}
 C {lab_pin.sym} 2000 2030 0 0 {name=l188 lab=VSS}
 T {see CSM} 1940 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 2000 0 0 {name=CHL model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 2000 0 0 {name=CHL model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 1970 0 0 {name=l189 lab=hold_late}
 C {lab_pin.sym} 2500 2030 0 0 {name=l190 lab=VSS}
-T {about 6 fF, sets the M4 delay with MLR} 2440 2050 0 0 0.2 0.2 {}
+T {about 12 fF, sets the M4 delay with MLR} 2440 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1500 0 0 {name=MHRP l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 3020 1470 0 1 {name=l301 lab=VDD}
+C {lab_pin.sym} 2980 1500 0 0 {name=l302 lab=VSS}
+C {lab_pin.sym} 3020 1530 0 1 {name=l303 lab=early_high}
+C {lab_pin.sym} 3020 1500 0 1 {name=l304 lab=VDD}
+T {1 um long, static gate: hold_early rises over a few ns, so SB falls slowly enough for SG to follow it through M6 when the settle path opens} 2940 1550 0 0 0.2 0.2 {}
