@@ -247,3 +247,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 3750 0 0 {name=CWRD model=cparasitic C=1f spicepre
 C {lab_pin.sym} 0 3720 0 1 {name=l258 lab=rd}
 C {lab_pin.sym} 0 3780 0 1 {name=l259 lab=VSS}
 T {estimated wire load of an inner net, about 10 um} 60 3790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 3750 0 0 {name=CNG model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 3720 0 1 {name=l260 lab=ng}
+C {lab_pin.sym} 500 3780 0 1 {name=l261 lab=VSS}
+T {about 3.5 fF: with the switching device weak, ng is light, and the D edge kicked it 45 mV over VDD through MN9 and MP10 at slow} 560 3790 0 0 0.2 0.2 {}

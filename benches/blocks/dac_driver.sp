@@ -2,6 +2,10 @@ vitsar_dac_driver on the MSB plate of vitsar_cdac, and a full array released and
 
 * tighter than the converter runs, for edge peaks
 .options method=gear reltol=1e-4
+* 1 TOhm on every node, as in the converter runs: without it the operating
+* point of the delayed hold fails at the slow corner. It adds about 1 pA to
+* the released-plate figures.
+.options rshunt=1e12
 
 * SUPPLIES
 Vsupply vdd_src 0 {vdd}
