@@ -1,12 +1,8 @@
-Vitsar droop: held sample on the sampler core with its CDAC, drivers, comparator and VCM divider
+* Vitsar droop: stimulus for benches/droop.py, which sets polarity
 
 * The sequencer is replaced by fixed control lines here. The DAC holds the MSB
 * trial code after sampling +0.9 or -0.9 of full scale, so XP and XN sit on
 * opposite sides of VCM and their leakages add. The comparator idles.
-.param polarity=1
-
-.include spice/vitsar_sampler.spice
-.include spice/vitsar_analog.spice
 
 * SUPPLY AND REFERENCE
 Vsupply vdds 0 {vdd}
@@ -42,19 +38,3 @@ xdut vinp vinn vref vdd 0 sample settle track dac_enable
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe enable compare_p compare_n enable_late vitsar_analog
 
 .options method=gear reltol=1e-5 vntol=1e-9 gmin=1e-15 abstol=1e-15
-.control
-save xdut.xp xdut.xn
-set wr_singlescale
-set wr_vecnames
-tran 10n 12.2u
-let held = v(xdut.xp) - v(xdut.xn)
-linearize held
-wrdata droop_positive.txt held
-alterparam polarity=-1
-reset
-tran 10n 12.2u
-let held = v(xdut.xp) - v(xdut.xn)
-linearize held
-wrdata droop_negative.txt held
-.endc
-.end

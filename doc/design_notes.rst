@@ -106,13 +106,36 @@ Bottom-plate switch
   bench at fast), which XP and XN followed unequally through the switches'
   voltage-dependent capacitances. The boosts now take their bottom plate
   from VB, a separate divider.
-- Second cut, not fixed. With the 14 x 14 um capacitor the bottom plate of
-  the boost is dragged below VSS when the boost starts, so M5 and M8 see
-  about 220 mV over VDD at slow in the block bench. The charge of M6's gate
-  lands on the bottom plate through M5 after M9 has let go and before SG
-  is high enough for M8 to hold the plate at VB. A wider hold device (M9 at
-  1.5 um) and a hold_early that falls over a few ns (a 2 um starving device)
-  brought it only to 201 mV.
+- Second cut. With the 14 x 14 um capacitor the bottom plate of the boost
+  was dragged below VSS when the boost started, so M5 and M8 saw about
+  220 mV over VDD at slow in the block bench (200 mV in the enable bench).
+  M9 let go of SB before M5 had opened, and the charge of M6's gate and the
+  charge that SY shares with SG both landed on the floating plate before SG
+  was high enough for M8 to hold it at VB. A wider M9 (1.5 um) and a slower
+  fall of hold_early only brought it to 201 mV. hold_early is now
+  NAND(son, enable_i), so M9 holds SB until M5 has opened and SG has risen,
+  and M8 then takes SB to VB. The dip at the start of the boost fell to
+  50 mV, and to 30 mV with 12 fF on hold_early.
+- Second cut. In the same change SG - SB reached VDD + 80 mV at the
+  sampling edge and VDD + 156 mV when enable fell in the settle phase. M9
+  pulled SB down within 1 ns while SG could follow only through M6. The
+  pull-up of hold_early is now starved by a 1 um PMOS, so SB falls over a
+  few nanoseconds.
+- Second cut. With hold_early slowed, M4 pulled the cascode node down while
+  SG was still boosted, and M4C saw VDD + 72 mV. hold_late is now starved
+  more than hold_early, so M4 acts after SB has brought SG below VDD.
+- Second cut. The static starving devices left nodes that gate edges kicked
+  past the rails: late_high 43 mV over VDD at tt and early_low 48 mV under
+  VSS at fast. MIM capacitors on both nodes fixed it but made the drawn core
+  6772 um2, over its 6500 um2 bound. The starving devices are now twice as
+  wide and twice as long (same W/L), so their own channels hold the nodes.
+  Making the switching devices long instead, with no starved node, failed
+  at once: the gate edge of a long MHN2 pulled hold_early 157 to 183 mV
+  below VSS when enable fell.
+- Second cut. A 2 um long, minimum-width starving PMOS on hold_late made the
+  operating point of the block bench fail at slow (gmin and source stepping
+  and the transient start all failed). The 0.3/2 um device that stands now
+  converges.
 
 CDAC driver
 -----------
@@ -157,6 +180,28 @@ CDAC driver
   a cascode at the plate with its gate at VDD and takes its data on the
   rail-side device, so the lifted plate is never across a device with its
   gate at VSS.
+- Second cut. At each SAR step a high plate falls while a smaller one
+  rises, and X moves by the difference. Every plate held at VSS was pulled
+  below it by about its hold time constant times the slope of X. With the
+  output devices scaled with their plates, the held and the switching
+  plates have the same time constant, so the kick is a fixed share of the
+  step whatever the sizes: the P-side bit 7 plate went to -0.13 V at the
+  first step of a -1.0 FS conversion, and MPO and MNE saw VDD + 131 mV at tt
+  and VDD + 159 mV at fast in the enable bench. Slowing the NOR pull-up did
+  not change it (100 and 104 mV in the dac_driver bench). The pull-down
+  below the cascode is now split. A weak device (0.3 um at scale 1)
+  switches the plate, and a hold device (1.2 um) beside it turns on 12 to
+  36 ns later, through an RC delay (rhigh 270 kOhm, 75 fF), and off two gate
+  delays after ng falls. The held-plate kick fell to 23 to 26 mV in the
+  dac_driver bench. On the way, a shared cascode with a hold device that
+  came on within 2 ns made the kick worse (161 mV), a 6 ns delay left 81 mV,
+  and a 4 um cascode put 100 pA of gate current into a released low plate.
+- Second cut. With the switching device at 0.3 um, ng carries little gate
+  load, and the D edge kicked it 45 mV over VDD through MN9 and MP10 at slow.
+  3.5 fF on ng brings the driver's worst device to 22 mV there.
+- Second cut. The operating point of the dac_driver bench fails at slow
+  with the delayed hold, as it does for the converter runs. The bench now
+  takes rshunt like them.
 
 Comparator
 ----------
@@ -286,10 +331,19 @@ Converter runs
   only by leakage. The same run at fast gave +0.16, +0.18, -0.10 and
   -0.73 mV over 9 us with gear and maximum steps of 10, 50, 100 and 2 ns,
   +1.18 mV with trapezoidal integration and -0.32 mV with backward Euler,
-  each drift linear in time. Part of it was VCM recovering from the settle
-  boosts (now on VB). The bench keeps gear with a 10 ns maximum step, and its
-  figures carry this uncertainty. A check of the droop from the held-state
-  leakage currents was not built.
+  each drift linear in time. A reltol of 1e-6 did not change it (at 1e-7
+  the operating point failed), and removing the comparator did not either. With 0 V sources on every
+  path into XN, the currents of the switches and of the array stayed within
+  2.3 pA of each other between the 10 ns and 2 ns runs, while XN moved at
+  -9.2 and +101 uV/us: the node voltage moved with no current into the
+  array to carry it. The held sample is the charge on the array, so the
+  droop bench now reads the charge that reaches each array through a 0 V
+  source between the top plate and the array, and divides it by the
+  array's capacitance at its top plate, measured in the same bench. The
+  node voltages are still printed, and not used. At fast without mismatch
+  the bench read 0.078 mV for the positive polarity with its 10 ns maximum
+  step, and 0.084 mV when its deck was run by hand with a 2 ns maximum
+  step, while the node voltages of the same two runs gave 0.16 and 0.73 mV.
 - The supply train delay sweep was started on the cells of the first
   integration and stopped when the cells changed under it; one of its
   runs at slow (train at 10 ns) stopped with 'timestep too small'.

@@ -1,45 +1,56 @@
-import os
-import sys
-
-import numpy as np
-
-from .waves import WaveError, need, read_wrdata
+from .waves import WaveError
 
 START = 3.0e-6      # DAC settled on the MSB trial code
 HOLD = 9.0e-6
+POLARITIES = ("positive", "negative")
 
 
-def droop(time, held, start=START, hold=HOLD):
-    """Change of the held differential voltage over `hold` seconds from `start`."""
-    if time[0] > start or time[-1] < start + hold:
-        raise WaveError(f"run covers {time[0]:.3g} to {time[-1]:.3g} s, not {start:.3g} to {start + hold:.3g} s")
-    return abs(float(np.interp(start + hold, time, held) - np.interp(start, time, held)))
+def held_change(charge, capacitance):
+    """Change of a held top plate, from the charge that reached its array."""
+    if not capacitance > 0:
+        raise WaveError(f"array capacitance {capacitance!r} is not positive")
+    return charge / capacitance
 
 
-def worst_droop(runs):
-    """(name, volts) of the larger droop over runs, a dict of name to (time, held)."""
-    if not runs:
-        raise WaveError("no droop runs")
-    values = {name: droop(*waves) for name, waves in runs.items()}
-    name = max(values, key=values.get)
-    return name, values[name]
+def differential_droop(charge_p, charge_n, capacitance_p, capacitance_n):
+    """|change of XP - change of XN| over the hold window."""
+    return abs(held_change(charge_p, capacitance_p) - held_change(charge_n, capacitance_n))
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    runs = {}
-    try:
-        for polarity in ("positive", "negative"):
-            vectors = read_wrdata(os.path.join(folder, f"droop_{polarity}.txt"))
-            runs[polarity] = tuple(need(vectors, "time", "held"))
-        name, value = worst_droop(runs)
-    except WaveError as problem:
-        print(f"droop: {problem}", file=sys.stderr)
-        return 1
-    print(f"worst polarity: {name}")
-    print(f"droop_mv = {1000 * value:.5f}")
-    return 0
+def worst_droop(figures, capacitance_p, capacitance_n):
+    """(polarity, volts) of the larger droop; figures holds charge_p_<polarity> and charge_n_<polarity>."""
+    values = {}
+    for polarity in POLARITIES:
+        names = (f"charge_p_{polarity}", f"charge_n_{polarity}")
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise WaveError("missing figures: " + ", ".join(missing))
+        values[polarity] = differential_droop(figures[names[0]], figures[names[1]],
+                                              capacitance_p, capacitance_n)
+    polarity = max(values, key=values.get)
+    return polarity, values[polarity]
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def probed_top(text, arrays):
+    """The analog top with a 0 V source between each top plate and its array.
+
+    The held sample is the charge on the array, so its droop is read from the
+    current that reaches the array. The floating node's own voltage drifts with
+    the integration step by more than the limit.
+    """
+    lines = text.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise WaveError(f"analog top: expected one .ends, found {len(ends)}")
+    probes = []
+    for instance, net, probe in arrays:
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+        if len(found) != 1:
+            raise WaveError(f"analog top: expected one {instance} line, found {len(found)}")
+        words = lines[found[0]].split()
+        if words[1] != net:
+            raise WaveError(f"analog top: {instance} has {words[1]} as its top plate, not {net}")
+        words[1] = f"{net}_array"
+        lines[found[0]] = " ".join(words)
+        probes.append(f"{probe} {net} {net}_array 0")
+    return lines[:ends[0]] + probes + lines[ends[0]:]
