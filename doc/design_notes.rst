@@ -225,6 +225,16 @@ Comparator
 - In the block bench, 0.5 LSB decisions flipped numerically with 1 ns steps
   and the default trtol under gear. The bench sets trtol to 1, checked
   against a run with a 0.1 ns maximum step.
+- Second cut, not fixed. Once the bottom-plate switch and the CDAC drivers
+  were mended, the comparator became the worst instance of the enable bench
+  (91.5 mV over VDD at tt, 96.4 mV at slow, 87.1 mV at fast), against 37.6 mV
+  in its own bench at tt. A short run at fast with a -1.0 FS conversion and
+  then a +1.0 FS one puts it at the strobe edges of the SAR steps, with one
+  input near a rail (XP at 0.05 V). When strobe falls, the tail is kicked
+  to -68 mV through M7 as its gate falls, while the reset pulls drain_p to
+  VDD, so XM1 sees VDD + 87 mV between drain and source. At the strobe rise
+  the reset devices XM10 and XM11 see VDD + 84 mV. The comparator's own
+  bench keeps its inputs near VCM and does not reach these states.
 
 VCM divider
 -----------
@@ -344,6 +354,16 @@ Converter runs
   the bench read 0.078 mV for the positive polarity with its 10 ns maximum
   step, and 0.084 mV when its deck was run by hand with a 2 ns maximum
   step, while the node voltages of the same two runs gave 0.16 and 0.73 mV.
+- Second cut. With the CDAC driver's delayed hold and the bottom-plate
+  switch's new hold lines, the active power at tt rose from 2.56 to 3.14 uW
+  and the sleep current from 5.88 to 7.81 nA, both still within their
+  limits. Which devices take the extra power was not measured.
+- Second cut, not fixed. The supply bench at fast with the train delayed
+  45 ns stopped with 'timestep too small' at 1.9 us, so the supply_steps row
+  has no value at fast. A 4 us run of the same deck got past that point with
+  chgtol at 1e-16 (the default is 1e-14), and also with reltol at 2e-4. The
+  whole bench with the tighter chgtol was not run at every corner, so the
+  bench does not take it yet.
 - The supply train delay sweep was started on the cells of the first
   integration and stopped when the cells changed under it; one of its
   runs at slow (train at 10 ns) stopped with 'timestep too small'.

@@ -359,7 +359,8 @@ run. The figures are in ``README.md``.
        delays; the delay sweep is ``make supply-sweep``, outside CI. The
        enable bench reads six conversions after its last wake and none
        before.
-     - The CPU time of every bench at every corner is in ``README.md``.
+     - The wall minutes of every bench are in ``signoff/pending`` under
+       ci_time, which is still open (51 minutes against 30).
    * - 7
      - Architecture changes beyond the plan need a review before they are
        built.
@@ -368,3 +369,50 @@ run. The figures are in ``README.md``.
        (D5 to D9 above); the boost capacitor and VB changes to a third one
        (D10 to D13).
      - This document.
+
+Repairs of the second cut
+-------------------------
+
+The whole-converter runs of the second cut left the overstress and droop
+rows missed. These repairs change circuits inside their blocks and the droop
+bench, and leave the blocks, ports and timing of the plan as they were.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Repair
+     - Failing case
+     - Fix
+     - Test or run
+   * - 8
+     - At slow the settle boost's bottom plate went about 0.2 V below VSS
+       when the boost started, so M5 and M8 of the bottom-plate switch saw
+       200 mV over VDD in the enable bench.
+     - hold_early is NAND(son, enable_i), so M9 holds SB until M5 has
+       opened and SG has risen. Its pull-up is starved, so SB falls slowly
+       at the sampling edge, and hold_late is starved more, so M4 acts after
+       SB (``doc/design_notes.rst``).
+     - ``bottom_switch`` bench at tt, slow and fast (``overstress_mv``,
+       ``settle_err_mv``); ``enable`` bench (overstress row); the drawn core
+       (DRC, LVS, area).
+   * - 9
+     - At the first SAR step of a -1.0 FS conversion the plates held at VSS
+       were pulled 0.13 V below it, so the P-side bit 7 driver saw 131 mV
+       over VDD at tt and 159 mV at fast.
+     - The driver's pull-down is split into a weak switching device and a
+       hold device that turns on 12 to 36 ns later, so a held plate is held
+       about three times stiffer than a switching plate is driven.
+     - ``dac_driver`` bench, whose second array goes through two such steps
+       (``step_kick_mv``, ``overstress_mv``); ``enable`` bench (overstress
+       row); ``ramp`` at slow (conversion row).
+   * - 10
+     - The droop bench read the drift of the floating top plates, which
+       moved with the integration step by more than the limit (0.16 mV with
+       a 10 ns step, 0.73 mV with 2 ns, at fast), with no current into the
+       arrays to carry it.
+     - The bench reads the charge that reaches each array through a 0 V
+       source and divides it by the array's capacitance, which it measures
+       too. The same deck read 0.078 and 0.084 mV with the two steps.
+     - ``droop`` row, ten samples at fast on the extracted core;
+       ``tests/test_droop.py``.

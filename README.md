@@ -91,51 +91,61 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 ## Results
 
 The figures below come from `signoff run signoff/vitsar.toml` on commit
-"Gear integration for every run" (the run that set this README, on
-2026-12-25), which is what `make test` runs in CI. The ramp, power and droop
-decks simulate the extracted sampler core (capacitance only, from
-`make layout`) with the schematic blocks around it; the enable and supply
-benches simulate the schematic core. The sequencer is co-simulated in
-Icarus. No figure comes from the model yet.
+"Droop bench at reltol 1e-4" (the run that set this README, on 2026-12-25),
+which is what `make test` runs in CI. The ramp,
+power and droop benches simulate the extracted sampler core (capacitance
+only, from `make layout`) with the schematic blocks around it; the enable
+and supply benches simulate the schematic core. The sequencer is
+co-simulated in Icarus. No figure comes from the model yet.
 
 | Row | Limit | tt | slow | fast | Circuit | Status |
 |---|---|---|---|---|---|---|
 | conversion_tt | at most 1 LSB | 0 LSB | | | extracted core | met |
 | conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core | met, codes 6 to 1017 |
-| overstress | at most 50 mV | 130.8 mV | 200.0 mV | 158.5 mV | schematic core | missed, in `signoff/pending` |
+| overstress | at most 50 mV | 91.5 mV | 96.4 mV | 87.1 mV | schematic core | missed, in `signoff/pending` |
 | wake | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | schematic core | met |
-| supply_steps | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic core | met, worst of the 20 and 45 ns train delays |
-| active_power | at most 10 uW | 2.56 uW | | | extracted core | met |
-| sleep_current | at most 50 nA | 5.88 nA | | | extracted core | met |
-| droop | at most 0.25 mV | | | 0.19 to 0.32 mV over ten samples (nominal 0.16 mV) | extracted core | missed, in `signoff/pending` |
+| supply_steps | at most 1 LSB | 0 LSB | 0 LSB | no value | schematic core | open, in `signoff/pending`: at fast the run with the train at 45 ns stops with 'timestep too small' |
+| active_power | at most 10 uW | 3.14 uW | | | extracted core | met |
+| sleep_current | at most 50 nA | 7.81 nA | | | extracted core | met |
+| droop | at most 0.25 mV | | | 0.080 to 0.168 mV over ten samples | extracted core | met |
 | sndr, sfdr, model_agreement | | | | | | the model comes later |
 | logic_bench, reset_unknowns | | | | | | the sequencer's own benches come later |
 | flow_violations, setup_slack, hold_slack | | | | | | the OpenROAD flow comes later |
 
+The droop is the charge that reaches each array over the 9 us hold, divided
+by the array's capacitance at its top plate (3.81 pF at fast). The planted
+fault that draws the settle and helper paths as single long devices raises
+it to 1.08 to 1.30 mV, so the droop row catches it. The comparator is the
+worst instance of the overstress row at every corner
+(`doc/design_notes.rst`).
+
 The drawn core is judged by `signoff run signoff/vitsar_sampler.toml`:
-DRC and LVS clean (KLayout and Netgen), extracted, 5732.5 um2
-(156.8 um x 36.6 um), no violation of the project's own LU.b and wide-metal
+DRC and LVS clean (KLayout and Netgen), extracted, 6007.9 um2
+(162.4 um x 37.0 um), no violation of the project's own LU.b and wide-metal
 rules (`measure/layout_rules.py`), and the planted missing-tie fault caught
 by those rules. A tile of 24 CDAC units passes DRC and LVS in the same run.
 
 ![sampler core](doc/vitsar_sampler.png)
 
-From single `signoff sim` runs of the block benches on the same cells
-(`make blocks` runs them all): the bottom-plate switch brings X within
-0.13 mV of VCM at the sampling edge at slow (bottom_switch bench on these
-cells), and on the cells before the larger boost capacitor it leaked
-50.7 pA differentially at fast (plain 7.3, settle 21.7, helper 21.7 pA);
-the CDAC driver settles the MSB plate to 0.2 mV in 37 ns at slow; the delayed enable falls 408 to 1338 ns after enable over the
-corners.
+From single `signoff sim` runs of the block benches on these cells: the
+bottom-plate switch brings X within 0.16 mV of VCM at the sampling edge at
+slow, leaks 50.7 pA differentially at fast with X held at 0.05 and 0.95 V,
+and its worst device sees 30.1, 25.7 and 25.5 mV over VDD at slow, tt and
+fast; the CDAC driver settles the MSB plate to 0.2 mV in 51 ns at slow and
+holds a plate within 22.8 to 25.7 mV of its rail through two SAR steps at
+-1.0 FS; the delayed enable falls 408 to 1338 ns after enable over the
+corners. The corner crossings are in `doc/crossings.rst`.
 
-`.ci/run` on a clean clone (commit "Pending list from the whole run") ended
-SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn core, with the
-same figures; `make test` took 49 minutes on 8 cores, against the 30 minutes
-aimed at. The minutes of each run are in `signoff/pending` under ci_time. The
-crossing runs and the supply train sweep were not run in this state of the
-cells, and are listed there too.
+`make test` on main took 51 minutes on 8 cores (349 CPU minutes, with other
+runs beside it), against the 30 minutes aimed at; the minutes of each run
+are in `signoff/pending` under ci_time. The converter's run ends SIGNOFF OPEN
+(everything that fails is on the pending list) and the drawn core's SIGNOFF
+PASS. The supply train sweep was run at the slow corner alone
+(`doc/supply_sweep.rst`).
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings and repairs, and the run that covers each.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
+- `doc/crossings.rst`: the block benches at the corner crossings (`make crossings`).
+- `doc/supply_sweep.rst`: the supply train at delays from the clock edge (`make supply-sweep`).
