@@ -136,11 +136,12 @@ holds a plate within 22.8 to 25.7 mV of its rail through two SAR steps at
 -1.0 FS; the delayed enable falls 408 to 1338 ns after enable over the
 corners. The corner crossings are in `doc/crossings.rst`.
 
-`make test` on main took 51 minutes on 8 cores (349 CPU minutes, with other
-runs beside it), against the 30 minutes aimed at; the minutes of each run
-are in `signoff/pending` under ci_time. The converter's run ends SIGNOFF OPEN
-(everything that fails is on the pending list) and the drawn core's SIGNOFF
-PASS. The supply train sweep was run at the slow corner alone
+`.ci/run` on a clean clone of commit "Pending list, README and review rows
+from the whole run" ended SIGNOFF OPEN for the converter (everything that
+fails is on the pending list) and SIGNOFF PASS for the drawn core, with the
+same figures. Its `make test` took 50.5 minutes on 8 cores, against the
+30 minutes aimed at; the minutes of each run are in `signoff/pending` under
+ci_time. The supply train sweep was run at the slow corner alone
 (`doc/supply_sweep.rst`).
 
 ## Documents
