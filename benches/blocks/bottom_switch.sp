@@ -145,22 +145,24 @@ let driver_kick_mv = kick * 1e3
 * DEVICE VOLTAGES AGAINST VDD
 * Every pair of terminals of every device of the switch and its driver, on
 * every side, through the normal conversion, the enable fall and the hold.
+* The pair list is typed out by scripts/device_pairs.py from the two
+* netlists, and tests/test_device_pairs.py holds it to them.
 set pairs = ( )
-set pairs = ( $pairs n_sb n_cascode n_d_sample_b n_d_settle_b n_d_track_b n_early_high n_early_low n_enable )
-set pairs = ( $pairs n_enable_b n_enable_i n_help_mid n_hold_early n_hold_late n_late_high n_late_mid n_on )
-set pairs = ( $pairs n_onb n_sample n_se n_seb n_settle n_son n_tk n_tkb )
-set pairs = ( $pairs n_track n_vdd n_sb-n_sg n_sb-n_hold_early n_sb-n_m6_gate n_sb-n_son n_sb-n_vcm n_sg-n_sy )
-set pairs = ( $pairs n_sg-n_cascode n_sg-n_m6_gate n_sg-n_stack_a n_sg-n_stack_b n_sg-n_vcm n_sg-n_vdd n_sg-n_x n_sy-n_m6_gate )
-set pairs = ( $pairs n_sy-n_vdd n_cascode-n_hold_late n_cascode-n_vdd n_d_sample_b-n_on n_d_sample_b-n_sample n_d_sample_b-n_vdd n_d_settle_b-n_se n_d_settle_b-n_settle )
-set pairs = ( $pairs n_d_settle_b-n_vdd n_d_track_b-n_tk n_d_track_b-n_track n_d_track_b-n_vdd n_early_high-n_enable_i n_early_high-n_hold_early n_early_high-n_son n_early_high-n_vdd )
-set pairs = ( $pairs n_early_low-n_early_mid n_early_low-n_enable_i n_early_low-n_vdd n_early_mid-n_enable_i n_early_mid-n_hold_early n_early_mid-n_son n_enable-n_enable_b n_enable-n_vdd )
-set pairs = ( $pairs n_enable_b-n_enable_i n_enable_b-n_son n_enable_b-n_son_mid n_enable_b-n_vdd n_enable_i-n_help n_enable_i-n_help_mid n_enable_i-n_hold_early n_enable_i-n_hold_late )
-set pairs = ( $pairs n_enable_i-n_late_high n_enable_i-n_late_mid n_enable_i-n_vdd n_help-n_help_a n_help-n_help_b n_help-n_help_mid n_help-n_onb n_help-n_vcm )
-set pairs = ( $pairs n_help-n_vdd n_help-n_x n_help_a-n_help_b n_help_a-n_x n_help_b-n_vcm n_help_mid-n_onb n_hold_early-n_son n_hold_late-n_late_high )
-set pairs = ( $pairs n_hold_late-n_late_mid n_hold_late-n_se n_hold_late-n_vdd n_late_high-n_se n_late_high-n_vdd n_late_mid-n_se n_m6_gate-n_son n_on-n_onb )
-set pairs = ( $pairs n_on-n_vcm n_on-n_vdd n_on-n_well n_onb-n_vcm n_onb-n_vdd n_onb-n_x n_sample-n_vdd n_se-n_seb )
-set pairs = ( $pairs n_se-n_vdd n_seb-n_son n_seb-n_son_mid n_seb-n_vdd n_settle-n_vdd n_son-n_son_mid n_son_mid-n_vdd n_stack_a-n_stack_b )
-set pairs = ( $pairs n_stack_a-n_x n_stack_b-n_vcm n_tk-n_tkb n_tk-n_vdd n_tkb-n_vdd n_track-n_vdd n_vcm-n_well n_vcm-n_x )
+set pairs = ( $pairs n_cascode n_d_sample_b n_d_settle_b n_d_track_b n_early_high n_early_low n_enable n_enable_b )
+set pairs = ( $pairs n_enable_i n_help_mid n_hold_early n_hold_late n_late_high n_late_mid n_on n_onb )
+set pairs = ( $pairs n_sample n_sb n_se n_seb n_settle n_son n_tk n_tkb )
+set pairs = ( $pairs n_track n_vdd n_cascode-n_hold_late n_cascode-n_sg n_cascode-n_vdd n_d_sample_b-n_on n_d_sample_b-n_sample n_d_sample_b-n_vdd )
+set pairs = ( $pairs n_d_settle_b-n_se n_d_settle_b-n_settle n_d_settle_b-n_vdd n_d_track_b-n_tk n_d_track_b-n_track n_d_track_b-n_vdd n_early_high-n_enable_i n_early_high-n_hold_early )
+set pairs = ( $pairs n_early_high-n_son n_early_high-n_vdd n_early_low-n_early_mid n_early_low-n_enable_i n_early_low-n_vdd n_early_mid-n_enable_i n_early_mid-n_hold_early n_early_mid-n_son )
+set pairs = ( $pairs n_enable-n_enable_b n_enable-n_vdd n_enable_b-n_enable_i n_enable_b-n_son n_enable_b-n_son_mid n_enable_b-n_vdd n_enable_i-n_help n_enable_i-n_help_mid )
+set pairs = ( $pairs n_enable_i-n_hold_early n_enable_i-n_hold_late n_enable_i-n_late_high n_enable_i-n_late_mid n_enable_i-n_vdd n_help-n_help_a n_help-n_help_b n_help-n_help_mid )
+set pairs = ( $pairs n_help-n_onb n_help-n_vcm n_help-n_vdd n_help-n_x n_help_a-n_help_b n_help_a-n_x n_help_b-n_vcm n_help_mid-n_onb )
+set pairs = ( $pairs n_hold_early-n_sb n_hold_early-n_son n_hold_late-n_late_high n_hold_late-n_late_mid n_hold_late-n_se n_hold_late-n_vdd n_late_high-n_se n_late_high-n_vdd )
+set pairs = ( $pairs n_late_mid-n_se n_m6_gate-n_sb n_m6_gate-n_sg n_m6_gate-n_son n_m6_gate-n_sy n_on-n_onb n_on-n_vcm n_on-n_vdd )
+set pairs = ( $pairs n_on-n_well n_onb-n_vcm n_onb-n_vdd n_onb-n_x n_sample-n_vdd n_sb-n_sg n_sb-n_son n_sb-n_vcm )
+set pairs = ( $pairs n_se-n_seb n_se-n_vdd n_seb-n_son n_seb-n_son_mid n_seb-n_vdd n_settle-n_vdd n_sg-n_stack_a n_sg-n_stack_b )
+set pairs = ( $pairs n_sg-n_sy n_sg-n_vcm n_sg-n_vdd n_sg-n_x n_son-n_son_mid n_son_mid-n_vdd n_stack_a-n_stack_b n_stack_a-n_x )
+set pairs = ( $pairs n_stack_b-n_vcm n_sy-n_vdd n_tk-n_tkb n_tk-n_vdd n_tkb-n_vdd n_track-n_vdd n_vcm-n_well n_vcm-n_x )
 set pairs = ( $pairs n_vdd-n_well )
 let overstress = -10
 set worst = none
