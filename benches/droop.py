@@ -36,7 +36,12 @@ def hold_deck(header, cells):
 
 
 def array_deck(header, cells):
-    """One array with its plates grounded and its top plate ramped by 1 V."""
+    """One array with its plates grounded and its top plate ramped by 1 V.
+
+    This instance draws its own mismatch, so its capacitance differs from the
+    converter's arrays by the spread of a sum of 1025 units, far below the
+    resolution the droop needs. Both sides are divided by it.
+    """
     return "\n".join([
         "Vitsar droop: capacitance of one array at its top plate",
         f".include {header}", f".include {cells}",

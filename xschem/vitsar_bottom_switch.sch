@@ -320,7 +320,7 @@ T {long, static gate: hold_early falls over a few ns, so M9 still holds SB while
 C {sg13g2_pr/cap_cmim.sym} 2000 1750 0 0 {name=CHE model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1720 0 0 {name=l165 lab=hold_early}
 C {lab_pin.sym} 2000 1780 0 0 {name=l166 lab=VSS}
-T {about 12 fF, sets the M9 edges with MHR and MHRP. Slower than this, SB dipped 41 mV under VSS at slow as M5 opened} 1940 1800 0 0 0.2 0.2 {}
+T {about 12 fF, sets the M9 edges with MHR and MHRP. At 9 fF hold_early fell sooner, and SB dipped 41 mV under VSS at slow as M5 opened} 1940 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1750 0 0 {name=MLR l=2.0u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 2520 1720 0 1 {name=l167 lab=VDD}
