@@ -28,6 +28,11 @@ EN_EDGES = [
     (165.601e-6, 1),
 ]
 WAKE = EN_EDGES[-1][0]
+# The clock reaches only the sequencer, whose every update EN low stops. It runs
+# until 10 us after the last power-down and restarts 5.6 us before the last wake, in
+# phase, so the solver spends no time points on its edges while the converter sleeps.
+CLOCK_PULSES = 150          # to 75 us
+CLOCK_RESTART = 160.0e-6
 STOP = 235.5e-6
 # Differential input levels, each set at least 5 us before the track it feeds.
 INPUTS = [(0.0, 1.0), (30.0e-6, -1.0), (50.0e-6, 1.0), (150.0e-6, 0.3), (180.0e-6, 0.9),
@@ -60,16 +65,16 @@ def enable_source():
     return "ven en 0 pwl(" + " ".join(points) + ")"
 
 
-def deck(header, cells, probes, fixture):
+def deck(header, cells, fixture):
     lines = ["Vitsar enable bench", f".include {header}", f".include {cells}"]
     lines += fixture
     lines += [
         "vtrain vtrain 0 0",
-        "vclk clk 0 pulse(0 {vdd} 0 1n 1n 249n 500n)",
+        f"vclk clk clk_late pulse(0 {{vdd}} 0 1n 1n 249n 500n {CLOCK_PULSES})",
+        f"vclk_late clk_late 0 pulse(0 {{vdd}} {CLOCK_RESTART:.9g} 1n 1n 249n 500n)",
         enable_source(),
     ]
     lines += input_sources()
-    lines += probes
     lines += [".control"]
     return lines
 
@@ -89,23 +94,17 @@ def main():
         raise WaveError("the converter fixture must hold exactly one xdut line")
     nodes, subcircuit = netlist.instance_nodes(top[0].split())
     devices = netlist.flatten_mos(circuits, subcircuit, "xdut", nodes)
-    probes, groups = overstress.probe_lines(devices, "vdd")
+    nodes, scan, pairs = overstress.scan_lines(devices, "vdd")
 
-    lines = deck(header, cells, probes, fixture)
-    lines.append("save " + " ".join(OUTPUTS + list(groups)))
+    lines = deck(header, cells, fixture)
+    lines.append("save " + " ".join(OUTPUTS + [node for node in nodes if node not in OUTPUTS]))
     lines.append(f"tran 50n {STOP:.9g}")
-    for vector in groups:
-        lines.append(f"meas tran max_{vector} max v({vector})")
+    lines += scan
     lines += ["linearize " + " ".join(OUTPUTS), "set wr_singlescale", "set wr_vecnames",
               "wrdata enable.txt " + " ".join(OUTPUTS), ".endc", ".end"]
     log = spice.run(folder, "enable.sp", "\n".join(lines) + "\n", timeout=5400)
 
-    found = spice.figures(log)
-    maxima = {}
-    for vector, group in groups.items():
-        if f"max_{vector}" not in found:
-            raise WaveError(f"no overstress maximum for {group}")
-        maxima[group] = found[f"max_{vector}"]
+    maxima = overstress.group_maxima(devices, pairs, spice.figures(log))
     group, excess = overstress.worst(maxima)
 
     vectors = read_wrdata(os.path.join(folder, "enable.txt"))
@@ -118,7 +117,7 @@ def main():
                         f" after the last wake, expected 0 and {READINGS_AFTER_WAKE}")
     error, second, settled, after = wake.wake_error(readings, WAKE)
 
-    print(f"devices scanned: {len(devices)} in {len(groups)} instances")
+    print(f"devices scanned: {len(devices)} in {len(maxima)} instances, {len(pairs)} node pairs")
     print(f"worst instance: {group}")
     print("codes after the last wake: " + " ".join(map(str, after_wake)))
     print(f"second conversion {second}, settled {settled}, next {after}")

@@ -31,6 +31,13 @@ Bootstrapped switch and its driver
   Miller coupling of the 100 ps input edges. The first stages are small
   with 6 fF on their outputs, the output stages are weaker, and ONB and TKB
   are taken from ON and TK.
+- At the crossings slow_hot and slow_fast_passives (make crossings), the
+  100 ps enable edge kicked the enable inverter's output enable_b 54.7 and
+  61.4 mV past a rail through the inverter's gate-drain capacitance, since
+  only two minimum gates load it. It carries 6 fF now (2 x 2 um MIM, as in
+  the bottom-plate switch), drawn in the sampler core. The bootstrap bench
+  at slow_fast_passives then read 43.8 mV, its worst pair the bottom plate
+  against the discharge pull-up's node.
 
 Bottom-plate switch
 -------------------
@@ -235,6 +242,30 @@ Comparator
   VDD, so XM1 sees VDD + 87 mV between drain and source. At the strobe rise
   the reset devices XM10 and XM11 see VDD + 84 mV. The comparator's own
   bench keeps its inputs near VCM and does not reach these states.
+- Third cut. The comparator bench now holds a third comparator whose inputs
+  flip between 0.05 V and 0.93 V every cycle; on the second cut it read
+  91.0 mV over VDD at tt there (XM2, drain_n to tail). With the high input
+  at 0.93 V the tail charges to about 0.8 V through that input's device
+  during reset. At the strobe rise the tail then falls in about 0.3 ns, and
+  the forming channel of the long input device draws charge through its
+  drain faster than the minimum reset PMOS can replace it, so the drain
+  rises above VDD. At the strobe fall the drains rise in 0.15 ns; the
+  input device going from triode into saturation pushes channel charge
+  into the tail, which goes 70 to 100 mV below VSS while the other drain is
+  already at VDD. In a stand-alone run at fast, longer M27 or M28 slowed
+  one edge each but let the strobe buffer kick evaluate 120 to 190 mV past
+  a rail. A MIM capacitor on the tail (20 to 50 fF) helped the strobe fall
+  only (71 and 55 mV), and a wider reset PMOS made it worse (118 mV). What
+  worked: M34 on evaluate from 0.5/0.5 to 2/1 um slows both tail edges,
+  and M31, the release pull-down, from 0.3/0.13 to 0.15/0.7 um lets the
+  drains rise gently at reset, while the tail follows them through the
+  high input. M35 and M36 on strobe_b went from 0.5/0.5 to 1/1 um for the
+  100 ps strobe edge at slow. A longer M31 (0.15/1 or 0.15/2 um) made the
+  release node overshoot VDD by 54 to 114 mV at slow. Comparator bench:
+  33.1, 39.3 and 32.3 mV over VDD at tt, slow and fast; the decision time
+  of the 0.5 LSB cases rose from 6.5 to 7.7 ns at tt (11.9 ns at slow), and
+  the energy per decision from 0.137 to 0.184 pJ at tt. In the enable
+  bench at tt the comparator is no longer the worst instance.
 
 VCM divider
 -----------
@@ -367,3 +398,22 @@ Converter runs
 - The supply train delay sweep was started on the cells of the first
   integration and stopped when the cells changed under it; one of its
   runs at slow (train at 10 ns) stopped with 'timestep too small'.
+- Third cut. With the comparator of the third cut, the supply bench at fast
+  ran through (0 LSB at both delays, 22 minutes). The enable bench at tt
+  then stopped with 'timestep too small' at 2.18 us instead, during a
+  50 ns step in which the RC ramp of the enable delay crosses its Schmitt
+  trigger's threshold. The same deck ran past that point without the
+  overstress probes, or with chgtol at 1e-16. The probes were 774
+  B-sources in the circuit, one per device, with abs() and max() in each,
+  so they took part in every Newton iteration and in the step control. A
+  10 us run of the enable deck took 36 s with them and 24 s without.
+  The enable bench now saves every node that a device terminal touches and
+  reduces each distinct terminal pair to its largest |Va - Vb| - VDD after
+  the transient, in ngspice's control language (1441 pairs at the
+  converter level); nothing is added to the circuit. The enable bench at
+  tt took 19.9 minutes this way, against 45 minutes in the clean-clone CI
+  run of the second cut.
+- The enable bench's clock, which reaches only the sequencer, used to run
+  through the 100 us of sleep, where every one of its 1 ns edges cost
+  about 18 time points. It now stops 10 us after the last power-down and
+  restarts in phase 5.6 us before the last wake.

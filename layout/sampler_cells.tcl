@@ -108,6 +108,7 @@ set boot_caps {
     {CHE  3.0  3.0 hold_early VSS}
     {CHL  2.0  2.0 hold_late  VSS}
     {CPU  3.0  3.0 pullup_mid VDD}
+    {CEB  2.0  2.0 enable_b   VSS}
 }
 
 # rows of one side, from the top: cell, devices, capacitors and the nets

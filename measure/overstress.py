@@ -1,29 +1,36 @@
+"""Device overstress of a whole-converter run, read after the run from saved node voltages.
+
+The excess of a device is the largest of |Vgs|, |Vgd| and |Vds| above the supply. The run
+saves every node that a device terminal touches; after the transient, ngspice reduces each
+distinct terminal pair to one number, the largest |Va - Vb| - Vsupply over every time
+point, and prints it. A device's excess is the largest of its three pairs, and an
+instance's the largest of its devices'. Nothing is added to the circuit, so the probes
+cannot move the solution or its time steps.
+"""
 from collections import OrderedDict
 
 from .netlist import NetlistError
 
-
-def balanced_max(terms):
-    """max() over many terms as a balanced tree, to keep the parser's depth small."""
-    if not terms:
-        raise NetlistError("no terms")
-    while len(terms) > 1:
-        paired = [f"max({terms[i]},{terms[i + 1]})" for i in range(0, len(terms) - 1, 2)]
-        if len(terms) % 2:
-            paired.append(terms[-1])
-        terms = paired
-    return terms[0]
+GROUND = "0"
 
 
-def voltage(node):
-    return f"v({node})"
+def terminal_pairs(drain, gate, source):
+    """The three terminal pairs of a MOS: gate-source, gate-drain, drain-source."""
+    return [(gate, source), (gate, drain), (drain, source)]
 
 
-def device_excess(drain, gate, source, supply):
-    """Largest of |Vgs|, |Vgd|, |Vds| above the supply, as a B-source expression."""
-    pairs = [(gate, source), (gate, drain), (drain, source)]
-    terms = [f"abs({voltage(a)}-{voltage(b)})" for a, b in pairs]
-    return f"{balanced_max(terms)}-{voltage(supply)}"
+def pair_key(a, b):
+    """One key for the unordered pair {a, b}."""
+    return (a, b) if a <= b else (b, a)
+
+
+def difference(a, b):
+    """ngspice vector expression of Va - Vb; the ground node has no vector."""
+    if a == GROUND:
+        return f"-v({b})"
+    if b == GROUND:
+        return f"v({a})"
+    return f"v({a})-v({b})"
 
 
 def groups(devices):
@@ -35,26 +42,56 @@ def groups(devices):
     return grouped
 
 
-def probe_lines(devices, supply):
-    """B-sources giving, for each group, the largest excess of its devices at every time point.
+def scan_lines(devices, supply):
+    """Control lines that print the excess of every distinct terminal pair.
 
-    Returns the SPICE lines and {vector name: group}.
+    Returns (nodes to save, control lines to place after the transient, pair names),
+    where pair names maps each unordered node pair to the name it is printed under.
+    A pair whose two terminals are one node carries no voltage and is left out.
     """
-    lines = ["* overstress probes, one node per device and one per group"]
-    vectors = OrderedDict()
-    count = 0
-    for index, (parent, members) in enumerate(groups(devices).items()):
-        nodes = []
-        for name, drain, gate, source, _bulk in members:
-            node = f"ovs_d{count}"
-            lines.append(f"* {name}")
-            lines.append(f"bovs_d{count} {node} 0 v = {device_excess(drain, gate, source, supply)}")
-            nodes.append(voltage(node))
-            count += 1
-        vector = f"ovs_g{index}"
-        lines.append(f"bovs_g{index} {vector} 0 v = {balanced_max(nodes)}")
-        vectors[vector] = parent
-    return lines, vectors
+    if not devices:
+        raise NetlistError("no devices to scan")
+    names = OrderedDict()
+    nodes = OrderedDict()
+    for _name, drain, gate, source, _bulk in devices:
+        for a, b in terminal_pairs(drain, gate, source):
+            if a == b:
+                continue
+            key = pair_key(a, b)
+            if key not in names:
+                names[key] = f"ovs_p{len(names)}"
+            for node in key:
+                if node != GROUND:
+                    nodes[node] = True
+    nodes[supply] = True
+    lines = []
+    for (a, b), name in names.items():
+        lines.append(f"let {name} = vecmax(abs({difference(a, b)})-v({supply}))")
+        lines.append(f'echo "{name} = $&{name}"')
+    return list(nodes), lines, names
+
+
+def group_maxima(devices, names, found):
+    """{instance: largest excess of its devices} from the printed pair figures.
+
+    found maps printed names to volts (spice.figures of the log); a missing pair fails.
+    """
+    maxima = OrderedDict()
+    for parent, members in groups(devices).items():
+        excess = None
+        for _name, drain, gate, source, _bulk in members:
+            for a, b in terminal_pairs(drain, gate, source):
+                if a == b:
+                    continue
+                name = names[pair_key(a, b)]
+                if name not in found:
+                    raise NetlistError(f"no overstress figure {name} for {parent}")
+                if excess is None or found[name] > excess:
+                    excess = found[name]
+        if excess is None:
+            raise NetlistError(f"no terminal pair carries a voltage in {parent}")
+        maxima[parent] = excess
+    return maxima
 
 
 def worst(maxima):

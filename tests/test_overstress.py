@@ -57,7 +57,8 @@ def test_worst_in_both_orders():
 
 def scan(tmp_path, left_gate, right_drain):
     """Overstress of each instance with a1..a5 held by sources and VDD at 1.2 V."""
-    probes, groups = overstress.probe_lines(flat(), "vdd")
+    devices = flat()
+    nodes, lines, pairs = overstress.scan_lines(devices, "vdd")
     deck = [
         "overstress scan test",
         f".lib {PDK}/cornerMOSlv.lib mos_tt",
@@ -70,16 +71,46 @@ def scan(tmp_path, left_gate, right_drain):
         "v3 a3 0 0",
         f"v4 a4 0 pwl(0 0 1n 0 2n {right_drain} 3n {right_drain} 4n 0)",
         "v5 a5 0 0",
-        *probes,
         ".control",
+        "save " + " ".join(nodes),
         "tran 10p 5n",
-        *[f"meas tran max_{vector} max v({vector})" for vector in groups],
+        *lines,
         ".endc",
         ".end",
     ]
     log = spice.run(str(tmp_path), "scan.sp", "\n".join(deck) + "\n", timeout=120)
-    found = spice.figures(log)
-    return {group: found[f"max_{vector}"] for vector, group in groups.items()}
+    return overstress.group_maxima(devices, pairs, spice.figures(log))
+
+
+def test_pairs_are_shared_and_ground_has_no_vector():
+    nodes, lines, pairs = overstress.scan_lines(flat(), "vdd")
+    # xleft.xm1 (a1 a2 a3) and xleft.xm2 (a3 a2 vdd) share no pair; a3 is common to both
+    # instances' NMOS and PMOS, but each pair is printed once
+    assert len(pairs) == len(set(pairs.values()))
+    assert ("a2", "a3") in pairs and ("a3", "a2") not in pairs
+    assert "0" not in nodes and "vdd" in nodes
+    assert not any("v(0)" in line for line in lines)
+    assert overstress.difference("a1", "0") == "v(a1)"
+    assert overstress.difference("0", "a1") == "-v(a1)"
+
+
+def test_missing_pair_figure_fails():
+    devices = flat()
+    _nodes, _lines, pairs = overstress.scan_lines(devices, "vdd")
+    found = {name: 0.0 for name in pairs.values()}
+    assert set(overstress.group_maxima(devices, pairs, found)) == {"xdut.xleft", "xdut.xright"}
+    found.pop(next(iter(pairs.values())))
+    with pytest.raises(netlist.NetlistError):
+        overstress.group_maxima(devices, pairs, found)
+    with pytest.raises(netlist.NetlistError):
+        overstress.scan_lines([], "vdd")
+
+
+def test_device_takes_its_largest_pair():
+    devices = [("xdut.xa.xm1", "d", "g", "s", "0")]
+    _nodes, _lines, pairs = overstress.scan_lines(devices, "vdd")
+    found = {pairs[("g", "s")]: -0.3, pairs[("d", "g")]: 0.02, pairs[("d", "s")]: -1.0}
+    assert overstress.group_maxima(devices, pairs, found) == {"xdut.xa": 0.02}
 
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")

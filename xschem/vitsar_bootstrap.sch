@@ -301,3 +301,7 @@ C {lab_pin.sym} -20 1750 0 0 {name=l156 lab=enable_late}
 C {lab_pin.sym} 20 1720 0 1 {name=l157 lab=pullup_mid}
 C {lab_pin.sym} 20 1750 0 1 {name=l158 lab=VDD}
 T {weak discharge pull-up of the bottom plate in sleep, far weaker than M3} -60 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2000 0 0 {name=CEB model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1970 0 0 {name=l159 lab=enable_b}
+C {lab_pin.sym} 500 2030 0 0 {name=l160 lab=VSS}
+T {about 6 fF: the 100 ps enable edge must not kick enable_b past a rail through the inverter's gate-drain capacitance} 440 2050 0 0 0.2 0.2 {}

@@ -207,13 +207,13 @@ C {lab_pin.sym} 860 1000 0 0 {name=l110 lab=evaluate}
 C {lab_pin.sym} 900 1030 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 900 1000 0 1 {name=l112 lab=VDD}
 T {M30 0.6u/0.13u: release delay} 920 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1200 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1200 0 0 {name=M31 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1340 1170 0 1 {name=l113 lab=release}
 C {lab_pin.sym} 1300 1200 0 0 {name=l114 lab=evaluate_b}
 C {lab_pin.sym} 1340 1230 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1340 1200 0 1 {name=l116 lab=VSS}
-T {M31 0.3u/0.13u: release driver} 1360 1140 0 0 0.2 0.2 {}
+T {M31 0.15u/0.7u: release driver: weak, so the drains rise gently at reset and the tail follows through the high input} 1360 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1000 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 1340 970 0 1 {name=l117 lab=release}
@@ -228,13 +228,13 @@ C {lab_pin.sym} 1080 1400 0 0 {name=l122 lab=evaluate_b}
 C {lab_pin.sym} 1120 1430 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1120 1400 0 1 {name=l124 lab=VSS}
 T {M33 1u/1u: MOS capacitor: release follows the tail by about 0.3 ns, so the input channel charge cannot lift the drains} 1140 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 1400 0 0 {name=M34 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1400 0 0 {name=M34 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 680 1370 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} 640 1400 0 0 {name=l126 lab=evaluate}
 C {lab_pin.sym} 680 1430 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} 680 1400 0 1 {name=l128 lab=VDD}
-T {M34 0.5u/0.5u: MOS capacitor: steadies the tail gate} 700 1340 0 0 0.2 0.2 {}
+T {M34 2u/1u: MOS capacitor: slows both tail gate edges, so the pair channel charge moves slowly at full-scale inputs} 700 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1400 0 0 {name=M37 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1560 1370 0 1 {name=l129 lab=VSS}
@@ -249,20 +249,20 @@ C {lab_pin.sym} 1520 1600 0 0 {name=l134 lab=release}
 C {lab_pin.sym} 1560 1630 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 1560 1600 0 1 {name=l136 lab=VDD}
 T {M38 0.5u/0.5u: MOS capacitor: damps the release edge} 1580 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1400 0 0 {name=M35 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1400 0 0 {name=M35 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 240 1370 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 200 1400 0 0 {name=l138 lab=strobe_b}
 C {lab_pin.sym} 240 1430 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 240 1400 0 1 {name=l140 lab=VSS}
-T {M35 0.5u/0.5u: MOS capacitor: damps the strobe edge} 260 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1600 0 0 {name=M36 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {M35 1u/1u: MOS capacitor: damps the strobe edge} 260 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1600 0 0 {name=M36 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 240 1570 0 1 {name=l141 lab=VDD}
 C {lab_pin.sym} 200 1600 0 0 {name=l142 lab=strobe_b}
 C {lab_pin.sym} 240 1630 0 1 {name=l143 lab=VDD}
 C {lab_pin.sym} 240 1600 0 1 {name=l144 lab=VDD}
-T {M36 0.5u/0.5u: MOS capacitor: damps the strobe edge} 260 1540 0 0 0.2 0.2 {}
+T {M36 1u/1u: MOS capacitor: damps the strobe edge} 260 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 880 600 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 880 570 0 1 {name=l145 lab=out_p}
 C {lab_pin.sym} 880 630 0 1 {name=l146 lab=VSS}

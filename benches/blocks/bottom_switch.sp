@@ -2,6 +2,11 @@ bottom-plate switch: settling from the cycle 14 step and the track jump, leakage
 
 * tighter than the converter runs, for edge peaks
 .options method=gear reltol=1e-4
+* At ss, 1.32 V and -40 C the operating point needs more than the default 100
+* Newton iterations a gmin step, and the transient then stopped with 'timestep
+* too small' at the sampling edge under the default charge tolerance of 1e-14 C.
+* The iteration limits are raised and the charge tolerance is tightened.
+.options itl1=1000 itl6=1000 chgtol=1e-16
 
 * SUPPLIES
 vsupply vdd_src 0 {vdd}

@@ -57,6 +57,34 @@ xkick kp kn strobek kcmp_p kcmp_n vddk 0 vitsar_comparator
 ckload_p kcmp_p 0 10f
 ckload_n kcmp_n 0 10f
 
+* COMPARATOR AT FULL-SCALE INPUTS
+* In the SAR steps of a full-scale conversion the top plates sit near 0.05 V and 0.93 V, so
+* the tail charges to about 0.8 V through the high input during reset and the pair's
+* channel charge moves fast at both strobe edges. The decision flips every cycle.
+vsupw vddw_src 0 {vdd}
+rsupw vddw_src vddw 1
+vwinp src_wp 0 pwl(0 0.05 751n 0.05 752n 0.93 1251n 0.93 1252n 0.05 1751n 0.05 1752n 0.93
++ 2251n 0.93 2252n 0.05 2751n 0.05 2752n 0.93 3251n 0.93 3252n 0.05 3751n 0.05 3752n 0.93
++ 4251n 0.93 4252n 0.05 4751n 0.05 4752n 0.93 5251n 0.93 5252n 0.05 5751n 0.05 5752n 0.93
++ 6251n 0.93 6252n 0.05 6751n 0.05 6752n 0.93 7251n 0.93 7252n 0.05 7751n 0.05 7752n 0.93
++ 8251n 0.93 8252n 0.05 8751n 0.05 8752n 0.93 9251n 0.93 9252n 0.05 9751n 0.05 9752n 0.93
++ 10251n 0.93 10252n 0.05 10751n 0.05 10752n 0.93 11251n 0.93 11252n 0.05 11751n 0.05
++ 11752n 0.93 12251n 0.93 12252n 0.05 12751n 0.05 12752n 0.93)
+vwinn src_wn 0 pwl(0 0.93 751n 0.93 752n 0.05 1251n 0.05 1252n 0.93 1751n 0.93 1752n 0.05
++ 2251n 0.05 2252n 0.93 2751n 0.93 2752n 0.05 3251n 0.05 3252n 0.93 3751n 0.93 3752n 0.05
++ 4251n 0.05 4252n 0.93 4751n 0.93 4752n 0.05 5251n 0.05 5252n 0.93 5751n 0.93 5752n 0.05
++ 6251n 0.05 6252n 0.93 6751n 0.93 6752n 0.05 7251n 0.05 7252n 0.93 7751n 0.93 7752n 0.05
++ 8251n 0.05 8252n 0.93 8751n 0.93 8752n 0.05 9251n 0.05 9252n 0.93 9751n 0.93 9752n 0.05
++ 10251n 0.05 10252n 0.93 10751n 0.93 10752n 0.05 11251n 0.05 11252n 0.93 11751n 0.93
++ 11752n 0.05 12251n 0.05 12252n 0.93 12751n 0.93 12752n 0.05)
+rwinp src_wp winp 10k
+rwinn src_wn winn 10k
+cwinp winp 0 3.7p
+cwinn winn 0 3.7p
+xwide winp winn strobe wcmp_p wcmp_n vddw 0 vitsar_comparator
+cwload_p wcmp_p 0 10f
+cwload_n wcmp_n 0 10f
+
 * Gear's default truncation tolerance lets a 0.5 LSB decision flip during regeneration
 * with nanosecond steps, so the step control is tightened instead of the step.
 .option trtol=1
@@ -65,6 +93,9 @@ ckload_n kcmp_n 0 10f
 save vdd vdd_src vsup#branch vstb#branch strobe inp inn cmp_p cmp_n kp kn kcmp_p kcmp_n
 + xdut.drain_p xdut.tail xdut.drain_n xdut.evaluate xdut.out_p xdut.out_n xdut.release
 + xdut.win_p xdut.win_n xdut.strobe_b xdut.evaluate_b
++ vddw winp winn wcmp_p wcmp_n xwide.drain_p xwide.tail xwide.drain_n xwide.evaluate
++ xwide.out_p xwide.out_n xwide.release xwide.win_p xwide.win_n xwide.strobe_b
++ xwide.evaluate_b
 tran 1n 13u
 
 let vh = mean(vdd)/2
@@ -90,6 +121,16 @@ while k lt 25
   if good lt 1
     let errors = errors + 1
     echo "wrong decision in cycle $&k"
+  end
+
+  * full-scale copy: inp high in odd cycles
+  let wsgn = 2*(k - 2*floor(k/2)) - 1
+  meas tran wp1 find v(wcmp_p) at=$&t_early
+  meas tran wn1 find v(wcmp_n) at=$&t_early
+  let good = (wsgn gt 0)*(wp1 gt vh)*(wn1 lt vh) + (wsgn lt 0)*(wp1 lt vh)*(wn1 gt vh)
+  if good lt 1
+    let errors = errors + 1
+    echo "wrong decision at full-scale inputs in cycle $&k"
   end
 
   let is_half = half[$&k]
@@ -163,6 +204,31 @@ while i le 50
   if stress gt worst_stress
     let worst_stress = stress
     set worst_pair = "$first[$&i] $second[$&i]"
+  end
+  let i = i + 1
+end
+
+set wide_first = ( winp winp xwide.drain_p winn winn xwide.drain_n xwide.evaluate
++ xwide.evaluate xwide.tail xwide.out_n xwide.drain_p xwide.drain_p xwide.drain_n
++ xwide.drain_n vddw vddw vddw xwide.out_p xwide.out_n xwide.drain_p vddw xwide.drain_n
++ vddw xwide.out_p xwide.out_p xwide.win_p vddw xwide.out_n xwide.out_n xwide.win_n vddw
++ wcmp_n wcmp_n wcmp_p wcmp_p wcmp_n wcmp_p wcmp_n strobe strobe xwide.strobe_b strobe
++ vddw xwide.evaluate vddw xwide.evaluate xwide.evaluate_b vddw xwide.evaluate_b
++ xwide.release )
+set wide_second = ( xwide.drain_p xwide.tail xwide.tail xwide.drain_n xwide.tail
++ xwide.tail xwide.tail zref zref xwide.out_p xwide.out_n xwide.out_p xwide.out_p
++ xwide.out_n xwide.out_n xwide.out_p xwide.release xwide.release xwide.release
++ xwide.release xwide.drain_p xwide.release xwide.drain_n xwide.win_p zref zref
++ xwide.win_p xwide.win_n zref zref xwide.win_n xwide.win_p zref xwide.win_n zref wcmp_p
++ vddw vddw xwide.strobe_b zref zref vddw xwide.strobe_b xwide.strobe_b xwide.evaluate
++ xwide.evaluate_b zref xwide.evaluate_b xwide.release zref )
+* the same pairs in the full-scale copy, against its own supply
+let i = 1
+while i le 50
+  let stress = vecmax((abs(v($wide_first[$&i]) - v($wide_second[$&i])) - vddw)*window - 10*(1 - window))
+  if stress gt worst_stress
+    let worst_stress = stress
+    set worst_pair = "$wide_first[$&i] $wide_second[$&i]"
   end
   let i = i + 1
 end
