@@ -94,18 +94,20 @@ def main():
         raise WaveError("the converter fixture must hold exactly one xdut line")
     nodes, subcircuit = netlist.instance_nodes(top[0].split())
     devices = netlist.flatten_mos(circuits, subcircuit, "xdut", nodes)
-    nodes, scan, pairs = overstress.scan_lines(devices, "vdd")
+    saved, scan, pairs = overstress.scan_lines(devices, "vdd")
 
     lines = deck(header, cells, fixture)
-    lines.append("save " + " ".join(OUTPUTS + [node for node in nodes if node not in OUTPUTS]))
+    lines.append("save " + " ".join(OUTPUTS + [node for node in saved if node not in OUTPUTS]))
     lines.append(f"tran 50n {STOP:.9g}")
     lines += scan
     lines += ["linearize " + " ".join(OUTPUTS), "set wr_singlescale", "set wr_vecnames",
               "wrdata enable.txt " + " ".join(OUTPUTS), ".endc", ".end"]
     log = spice.run(folder, "enable.sp", "\n".join(lines) + "\n", timeout=5400)
 
-    maxima = overstress.group_maxima(devices, pairs, spice.figures(log))
+    found = spice.figures(log)
+    maxima = overstress.group_maxima(devices, pairs, found)
     group, excess = overstress.worst(maxima)
+    worst_pair = max(pairs, key=lambda key: found[pairs[key]])
 
     vectors = read_wrdata(os.path.join(folder, "enable.txt"))
     readings = codes.valid_codes(vectors["time"], vectors["valid"],
@@ -118,7 +120,7 @@ def main():
     error, second, settled, after = wake.wake_error(readings, WAKE)
 
     print(f"devices scanned: {len(devices)} in {len(maxima)} instances, {len(pairs)} node pairs")
-    print(f"worst instance: {group}")
+    print(f"worst instance: {group}, worst node pair: {worst_pair[0]} and {worst_pair[1]}")
     print("codes after the last wake: " + " ".join(map(str, after_wake)))
     print(f"second conversion {second}, settled {settled}, next {after}")
     print(f"overstress_mv = {1000 * excess:.2f}")

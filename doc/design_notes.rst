@@ -209,6 +209,18 @@ CDAC driver
 - Second cut. The operating point of the dac_driver bench fails at slow
   with the delayed hold, as it does for the converter runs. The bench now
   takes rshunt like them.
+- Third cut, not fixed. With the comparator mended, the enable bench at tt
+  reads 61.9 mV over VDD, on the P-side bit 5 driver: its plate, held at
+  VSS, goes to -62 mV. It happens when a +0.9 FS conversion ends and the
+  sequencer sets the midscale pattern: bits 8, 7, 6, 3 and 2 fall together,
+  XP falls 0.34 V, at up to 0.2 V/ns in the first nanosecond, and every
+  held plate follows it for a while (bit 4 to -40 mV, and the bit 9 plate,
+  held at VREF, drops 0.17 V). Bit 5 is the largest plate held at VSS in
+  that step, and its pull-down devices sit at the minimum width. A short
+  run at tt of that step (a +0.9 FS input from enable) gave -62 mV, and
+  -57 mV with the minimum width of MNE and MNH raised from 0.15 to 0.3 um,
+  which is less than their strength suggests; the share of the plate's own
+  response time against that of XP was not separated. Not changed.
 
 Comparator
 ----------
@@ -417,3 +429,15 @@ Converter runs
   through the 100 us of sleep, where every one of its 1 ns edges cost
   about 18 time points. It now stops 10 us after the last power-down and
   restarts in phase 5.6 us before the last wake.
+- Third cut. The enable bench at tt stopped again with 'timestep too small'
+  (cause unrecorded, so no node failed Newton's test; a device kept
+  reporting non-convergence), at 55.18 us, 1.58 us after a wake: the same
+  instant of the enable delay as the stops at 2.18 us (tt) and 1.9 us
+  (supply bench, fast). Each time the Schmitt trigger's node y had just
+  begun to rise, with 1 fF of its own. With 6 fF (2 x 2 um MIM) on y, both
+  decks that stopped, the 57 us start of that enable run and a 3 us run of
+  a +0.9 FS conversion, ran through; five runs with the enable edge moved
+  by 10 to 67 ns ran through with and without it, so the stop depends on
+  the exact steps, and the capacitor was checked on the two decks that
+  stopped, not proven to remove the stop. The enable delay bench at tt:
+  740 ns fall delay, 712 ns rise delay, 2.9 mV rail excess.

@@ -416,3 +416,33 @@ bench, and leave the blocks, ports and timing of the plan as they were.
        too. The same deck read 0.078 and 0.084 mV with the two steps.
      - ``droop`` row, ten samples at fast on the extracted core;
        ``tests/test_droop.py``.
+   * - 11
+     - With one comparator input near 0.05 V and the other near 0.93 V, as
+       in the SAR steps of a full-scale conversion, the tail and drains of
+       the comparator were kicked past the rails at both strobe edges, so
+       the comparator was the worst instance of the enable bench (87 to
+       96 mV over VDD).
+     - The tail gate's edges are slowed by a larger MOS capacitor on
+       evaluate, and the drains rise gently at reset through a weaker
+       release pull-down (``doc/design_notes.rst``, Comparator).
+     - ``comparator`` bench, whose third comparator flips between those
+       inputs every cycle (``overstress_mv``, decisions); ``enable`` bench
+       (overstress row).
+   * - 12
+     - At the crossings slow_hot and slow_fast_passives the 100 ps enable
+       edge kicked the bootstrapped switch's enable_b node 54.7 and 61.4 mV
+       past a rail; at slow_cold_high the bottom_switch bench had no
+       operating point.
+     - 6 fF on enable_b, drawn in the sampler core; the bottom_switch bench
+       raises its Newton iteration limits and tightens its charge tolerance.
+     - ``make crossings`` (``doc/crossings.rst``); the drawn core (DRC,
+       LVS, area).
+   * - 13
+     - When a +0.9 FS conversion ends and the midscale pattern is set, bits
+       8, 7, 6, 3 and 2 fall together and XP falls 0.34 V; the bit 5 plate,
+       held at VSS, went to -62 mV at tt, the smaller plates having fallen
+       fastest.
+     - The switching device of the small drivers grows in length instead of
+       stopping at the minimum width, so every plate falls at about the same
+       rate, and the cascode and hold devices are at least 0.3 um wide.
+     - ``enable`` bench (overstress row); ``dac_driver`` bench.

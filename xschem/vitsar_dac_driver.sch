@@ -18,20 +18,20 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=PLATE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {2u at scale 1 (MSB). The output devices scale with the plate, so every plate moves with the same time constant. Source at VREF, n-well at VDD} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNE l=0.13u w='max(2u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(2u*scale,0.15u)' ad='0.34u*max(2u*scale,0.15u)' ps='2*(max(2u*scale,0.15u)+0.34u)' pd='2*(max(2u*scale,0.15u)+0.34u)'}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNE l=0.13u w='max(2u*scale,0.3u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(2u*scale,0.3u)' ad='0.34u*max(2u*scale,0.3u)' ps='2*(max(2u*scale,0.3u)+0.34u)' pd='2*(max(2u*scale,0.3u)+0.34u)'}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=PLATE}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=r}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VSS}
-T {2u: cascode with its gate at VDD, in series with the hold device. Wider tunnels more gate current into a released low plate (4u: 100 pA at tt). A released plate kicked above VDD at the start of track then sees VDD across no device, since r stops near VDD - Vth} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNO l=0.13u w='max(0.3u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {2u, at least 0.3u: cascode with its gate at VDD, in series with the hold device. Wider tunnels more gate current into a released low plate (4u: 100 pA at tt). A released plate kicked above VDD at the start of track then sees VDD across no device, since r stops near VDD - Vth} 560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNO l='0.13u*min(max(0.5/scale,1),8)' w='max(0.3u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(0.3u*scale,0.15u)' ad='0.34u*max(0.3u*scale,0.15u)' ps='2*(max(0.3u*scale,0.15u)+0.34u)' pd='2*(max(0.3u*scale,0.15u)+0.34u)'}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=r}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=ng}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=VSS}
-T {0.3u: switches the plate down when enabled with D low. Kept weak, so X moves slowly enough for the held plates to follow it} 1060 40 0 0 0.2 0.2 {}
+T {0.3u: switches the plate down when enabled with D low. Kept weak, so X moves slowly enough for the held plates to follow it. Below scale 1/2 the width stops at 0.15u and the length grows instead (to 1.04u at most), so every plate falls at about the same rate: the small plates made X fall fastest when several bits switch together} 1060 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 250 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 520 220 0 1 {name=l21 lab=VDD}
@@ -196,13 +196,13 @@ C {sg13g2_pr/cap_cpara.sym} 500 3000 0 0 {name=CWXBB model=cparasitic C=1f spice
 C {lab_pin.sym} 500 2970 0 1 {name=l230 lab=xbb}
 C {lab_pin.sym} 500 3030 0 1 {name=l231 lab=VSS}
 T {estimated wire load of an inner net, about 10 um} 560 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3250 0 0 {name=MNH l=0.13u w='max(1.2u*scale,0.15u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(1.2u*scale,0.15u)' ad='0.34u*max(1.2u*scale,0.15u)' ps='2*(max(1.2u*scale,0.15u)+0.34u)' pd='2*(max(1.2u*scale,0.15u)+0.34u)'}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3250 0 0 {name=MNH l=0.13u w='max(1.2u*scale,0.3u)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as='0.34u*max(1.2u*scale,0.3u)' ad='0.34u*max(1.2u*scale,0.3u)' ps='2*(max(1.2u*scale,0.3u)+0.34u)' pd='2*(max(1.2u*scale,0.3u)+0.34u)'}
 C {lab_pin.sym} 20 3220 0 1 {name=l232 lab=r}
 C {lab_pin.sym} -20 3250 0 0 {name=l233 lab=h}
 C {lab_pin.sym} 20 3280 0 1 {name=l234 lab=VSS}
 C {lab_pin.sym} 20 3250 0 1 {name=l235 lab=VSS}
-T {1.2u: holds the low plate once it has switched, about three times stiffer than the switching path. MNO and MNH together are no wider than the old pull-down, so a released plate leaks no more. The kick of a held plate scales with its hold time constant over the time X takes to move} 60 3290 0 0 0.2 0.2 {}
+T {1.2u, at least 0.3u: holds the low plate once it has switched, about three times stiffer than the switching path. MNO and MNH together are no wider than the old pull-down, so a released plate leaks no more. The kick of a held plate scales with its hold time constant over the time X takes to move} 60 3290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 3250 0 0 {name=MPHB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 520 3220 0 1 {name=l236 lab=VDD}
