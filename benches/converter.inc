@@ -11,6 +11,11 @@
 * the slow corner and each factorisation of the transient takes fifty times
 * longer. It adds about 1 pA a node, also to the supply currents.
 .options rshunt=1e12
+* The runs stopped with 'timestep too small' (cause unrecorded) where a large
+* step met a fast digital-analog event: the enable delay's trigger, or a
+* clock edge. A tighter charge tolerance (1e-16 C, the default is 1e-14 C)
+* takes the step down before such events; it costs about 1.6 times the time.
+.options chgtol=1e-16
 
 * SUPPLY AND REFERENCE
 Vsupply vdds vtrain {vdd}

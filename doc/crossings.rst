@@ -3,10 +3,9 @@ Corner crossings
 
 The converter's own corners pair the slow devices with the low supply, the
 cold end and the worst-case passives, and the fast devices with the high
-supply, the hot end and the best-case passives. We ran each block bench once
+supply, the hot end and the best-case passives. Each block bench is run once
 more at the crossings that those corners leave out, with
-``signoff run sweeps/crossing.toml`` (``make crossings``), on commit "Droop
-bench at reltol 1e-4" with the schematic blocks. The rows of
+``signoff run sweeps/crossing.toml`` (``make crossings``), with the schematic blocks. The rows of
 ``sweeps/crossing.toml`` are the specification's device-voltage limit and
 the block budgets of the plan.
 
@@ -47,127 +46,96 @@ the block budgets of the plan.
 Results
 -------
 
+The run on the cells of commit "Comparator, bootstrap and driver mended for
+the crossings" (the working tree of that commit, before CI) ended SIGNOFF PASS:
+every row is met at every crossing. Each row gives its worst crossing and the
+range of its five values.
+
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - slow_cold_high
-     - fast_hot_low
-     - slow_hot
-     - slow_fast_passives
-     - fast_slow_passives
+     - Worst
+     - At
+     - Range over the five crossings
    * - bootstrap_overstress
-     - 50 mV
-     - 45.3
-     - 39.7
-     - **54.7**
-     - **61.4**
-     - 46.6
+     - at most 50
+     - 46.59377 mV
+     - fast_slow_passives
+     - 37.379 to 46.594
    * - bottom_switch_overstress
-     - 50 mV
-     - no value
-     - 21.8
-     - 23.6
-     - 38.9
-     - 23.8
-   * - bottom_switch_cycle1 (X from VCM at cycle 1)
-     - 162 mV
-     - no value
-     - 0.79
-     - 47.8
-     - 112.4
-     - 0.02
-   * - bottom_switch_settling (X from VCM at the sampling edge)
-     - 0.25 mV
-     - no value
-     - 0.0002
-     - 0.028
-     - 0.158
-     - 0.00003
+     - at most 50
+     - 40.23251 mV
+     - slow_fast_passives
+     - 23.637 to 40.233
+   * - bottom_switch_cycle1
+     - at most 162
+     - 112.3519 mV
+     - slow_fast_passives
+     - 0.016224 to 112.35
+   * - bottom_switch_settling
+     - at most 0.25
+     - 0.1573634 mV
+     - slow_fast_passives
+     - 2.6713e-05 to 0.15736
    * - dac_driver_overstress
-     - 50 mV
-     - 21.6
-     - 20.8
-     - 19.0
-     - 26.0
-     - 21.3
-   * - dac_settling (MSB plate to 0.2 mV)
-     - 250 ns
-     - 41.4
-     - 27.5
-     - 46.5
-     - 34.6
-     - 34.3
+     - at most 50
+     - 24.7807 mV
+     - slow_fast_passives
+     - 18.436 to 24.781
+   * - dac_settling
+     - at most 250
+     - 46.4885 ns
+     - slow_hot
+     - 27.482 to 46.489
    * - enable_delay_overstress
-     - 50 mV
-     - 14.1
-     - 10.6
-     - 13.5
-     - 13.8
-     - 7.6
+     - at most 50
+     - 14.1498 mV
+     - slow_cold_high
+     - 7.5645 to 14.15
    * - enable_delay_fall
-     - at least 20 ns
-     - 1224
-     - 415
-     - 898
-     - 680
-     - 817
+     - at least 20
+     - 414.756 ns
+     - fast_hot_low
+     - 414.76 to 1223.6
    * - enable_delay_rise
-     - 2000 ns
-     - 1160
-     - 403
-     - 823
-     - 641
-     - 799
+     - at most 2000
+     - 1160.04 ns
+     - slow_cold_high
+     - 402.96 to 1160
    * - vcm_overstress
-     - 50 mV
-     - 20.7
-     - 11.8
-     - 14.7
-     - 18.3
-     - 10.5
+     - at most 50
+     - 20.6746 mV
+     - slow_cold_high
+     - 10.532 to 20.675
    * - comparator_errors
+     - at most 0
      - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - slow_cold_high
+     - 0 to 0
    * - comparator_decision
-     - 100 ns
-     - 10.4
-     - 5.2
-     - 9.3
-     - 10.1
-     - 5.7
+     - at most 100
+     - 11.5616 ns
+     - slow_fast_passives
+     - 6.5825 to 11.562
    * - comparator_overstress
-     - 50 mV
-     - 41.8
-     - 34.8
-     - 40.5
-     - 49.1
-     - 41.3
+     - at most 50
+     - 41.3597 mV
+     - slow_cold_high
+     - 27.027 to 41.36
    * - comparator_gate_leak
-     - 8 pA
-     - 0.09
-     - 2.11
-     - 0.13
-     - 0.04
-     - 4.24
+     - at most 8
+     - 4.2364 pA
+     - fast_slow_passives
+     - 0.039802 to 4.2364
 
-Overstress is in mV over VDD, times in ns and leakage in pA. The run ended
-SIGNOFF FAIL on these points:
-
-- The bootstrapped switch misses the device-voltage limit at slow_hot
-  (54.7 mV) and slow_fast_passives (61.4 mV). In both the worst pair is its
-  enable_b node against VSS, so the inverter output on enable is kicked past
-  a rail. It was not mended in this run, and it is listed in
-  ``signoff/pending``.
-- At slow_cold_high the operating point of the bottom_switch bench does not
-  converge (gmin stepping, source stepping and the transient start all
-  fail), so its rows have no value there. One TOhm on every node, which
-  makes the converter runs converge at slow, did not help. It is listed in
-  ``signoff/pending``.
-- The comparator stays within the limit at slow_fast_passives with 0.9 mV
-  to spare.
+Since the run before, on commit "Droop bench at reltol 1e-4", two rows
+changed from missed to met. The bootstrapped switch's enable_b node had been
+kicked 54.7 mV past a rail at slow_hot and 61.4 mV at slow_fast_passives; it
+now carries 6 fF (``doc/design_notes.rst``). The bottom_switch bench had no
+operating point at slow_cold_high; it now raises its Newton iteration limits
+and tightens its charge tolerance, and it now runs through there (34.15 mV
+over VDD in a single run of the bench at that crossing, before this run).
+The comparator, the CDAC driver and the bottom-plate switch bench changed
+between the two runs, so the other figures moved as well.

@@ -430,14 +430,20 @@ Converter runs
   about 18 time points. It now stops 10 us after the last power-down and
   restarts in phase 5.6 us before the last wake.
 - Third cut. The enable bench at tt stopped again with 'timestep too small'
-  (cause unrecorded, so no node failed Newton's test; a device kept
-  reporting non-convergence), at 55.18 us, 1.58 us after a wake: the same
-  instant of the enable delay as the stops at 2.18 us (tt) and 1.9 us
-  (supply bench, fast). Each time the Schmitt trigger's node y had just
-  begun to rise, with 1 fF of its own. With 6 fF (2 x 2 um MIM) on y, both
-  decks that stopped, the 57 us start of that enable run and a 3 us run of
-  a +0.9 FS conversion, ran through; five runs with the enable edge moved
-  by 10 to 67 ns ran through with and without it, so the stop depends on
-  the exact steps, and the capacitor was checked on the two decks that
-  stopped, not proven to remove the stop. The enable delay bench at tt:
-  740 ns fall delay, 712 ns rise delay, 2.9 mV rail excess.
+  (cause unrecorded: no node failed Newton's test, so a device or a code
+  model kept reporting non-convergence) at 55.18 us, 1.58 us after a wake:
+  the same instant of the enable delay as the stops at 2.18 us (tt) and
+  1.9 us (supply bench, fast). Each time the Schmitt trigger's node y had
+  just begun to rise at the end of a long step. 6 fF on y let the two decks
+  that had stopped run through, but the whole run that followed stopped in
+  three more places: the ramp at tt at 2.20 us and the enable bench at fast
+  at 26.89 us (both the enable delay again) and at slow at 180.01 us, 10 ns
+  after a clock edge. The capacitor was taken out again. Feeding the
+  sequencer's enable_late input through 100 kOhm and 10 fF did not help
+  (enable at fast), nor did hysteresis or 1 ns of delay in that input's
+  bridge (short run at tt), while a fixed waveform in its place ran through.
+  With chgtol at 1e-16 C (default 1e-14 C) the ramp at tt, the enable
+  bench at fast and at tt, and the short run ran through their stops; with
+  1e-15 C the first two did as well. The converter fixture now sets
+  chgtol to 1e-16. The 4 us ramp start took 54 s with it and 32 s with the
+  RC variant, and the 57 us enable start 7.2 against 4.5 minutes.

@@ -145,7 +145,3 @@ C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=CWOUT model=cparasitic C=30f spi
 C {lab_pin.sym} 1000 1470 0 1 {name=l77 lab=enable_late}
 C {lab_pin.sym} 1000 1530 0 1 {name=l78 lab=VSS}
 T {enable_late route along both driver rows} 1060 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1250 0 0 {name=CY model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1220 0 0 {name=l79 lab=y}
-C {lab_pin.sym} 2000 1280 0 0 {name=l80 lab=VSS}
-T {about 6 fF: slows the trigger's regeneration on y. With 1 fF there, the converter runs stopped with 'timestep too small' as y began to switch} 1940 1300 0 0 0.2 0.2 {}
