@@ -69,6 +69,10 @@ def deck(header, cells, fixture):
     lines = ["Vitsar enable bench", f".include {header}", f".include {cells}"]
     lines += fixture
     lines += [
+        # The bench starts asleep with a full-scale input. At slow its transient
+        # operating point then failed with the fixture's 1 TOhm a node, and passed
+        # with 100 GOhm; the power bench, which reads the sleep current, keeps 1 TOhm.
+        ".options rshunt=1e11",
         "vtrain vtrain 0 0",
         f"vclk clk clk_late pulse(0 {{vdd}} 0 1n 1n 249n 500n {CLOCK_PULSES})",
         f"vclk_late clk_late 0 pulse(0 {{vdd}} {CLOCK_RESTART:.9g} 1n 1n 249n 500n)",

@@ -447,3 +447,12 @@ Converter runs
   1e-15 C the first two did as well. The converter fixture now sets
   chgtol to 1e-16. The 4 us ramp start took 54 s with it and 32 s with the
   RC variant, and the 57 us enable start 7.2 against 4.5 minutes.
+- Third cut. In CI the enable bench at slow then failed at its operating
+  point: gmin and source stepping failed and the transient operating point
+  stopped at its initial time point, with or without the tighter chgtol
+  (the run of commit "Enable delay: 6 fF on the trigger node ..." had got
+  past it, with 6 fF on the trigger node). The bench starts asleep with a
+  full-scale input. With 100 GOhm from every node to ground instead of
+  1 TOhm the operating point passed (1 us runs at slow); the enable bench
+  takes that, and the power bench, which reads the sleep current, keeps
+  1 TOhm.
