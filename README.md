@@ -102,9 +102,9 @@ co-simulated in Icarus. No figure comes from the model yet.
 |---|---|---|---|---|---|---|
 | conversion_tt | at most 1 LSB | 0 LSB | | | extracted core | met |
 | conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core | met, codes 6 to 1017 |
-| overstress | at most 50 mV | 91.5 mV | 96.4 mV | 87.1 mV | schematic core | missed, in `signoff/pending` |
+| overstress | at most 50 mV | 91.5 mV | 96.4 mV | 87.1 mV | schematic core | missed, in `signoff/pending` (later figures below) |
 | wake | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | schematic core | met |
-| supply_steps | at most 1 LSB | 0 LSB | 0 LSB | no value | schematic core | open, in `signoff/pending`: at fast the run with the train at 45 ns stops with 'timestep too small' |
+| supply_steps | at most 1 LSB | 0 LSB | 0 LSB | no value | schematic core | at fast the run with the train at 45 ns stopped with 'timestep too small' in that run; a later single run at fast read 0 LSB, so the row left `signoff/pending` |
 | active_power | at most 10 uW | 3.14 uW | | | extracted core | met |
 | sleep_current | at most 50 nA | 7.81 nA | | | extracted core | met |
 | droop | at most 0.25 mV | | | 0.080 to 0.168 mV over ten samples | extracted core | met |
@@ -115,9 +115,16 @@ co-simulated in Icarus. No figure comes from the model yet.
 The droop is the charge that reaches each array over the 9 us hold, divided
 by the array's capacitance at its top plate (3.81 pF at fast). The planted
 fault that draws the settle and helper paths as single long devices raises
-it to 1.08 to 1.30 mV, so the droop row catches it. The comparator is the
-worst instance of the overstress row at every corner
-(`doc/design_notes.rst`).
+it to 1.08 to 1.30 mV, so the droop row catches it.
+
+The table above is from the run of commit "Droop bench at reltol 1e-4"; the
+circuits have changed since (`doc/design_notes.rst`, third cut). Single
+`signoff sim` runs on the later cells gave: the enable bench at tt 61.9 mV
+of overstress (worst instance the P-side bit 5 CDAC driver; the comparator
+is no longer the worst) and 0 LSB of wake error, on commit "Comparator:
+slower tail gate ..."; the supply bench at fast 0 LSB at both delays on the
+comparator of that commit. The CDAC driver was changed after that run (the small plates now
+fall at the MSB's rate) and was not run in the enable bench before CI.
 
 The drawn core is judged by `signoff run signoff/vitsar_sampler.toml`:
 DRC and LVS clean (KLayout and Netgen), extracted, 6007.9 um2
@@ -127,21 +134,29 @@ by those rules. A tile of 24 CDAC units passes DRC and LVS in the same run.
 
 ![sampler core](doc/vitsar_sampler.png)
 
-From single `signoff sim` runs of the block benches on these cells: the
-bottom-plate switch brings X within 0.16 mV of VCM at the sampling edge at
-slow, leaks 50.7 pA differentially at fast with X held at 0.05 and 0.95 V,
-and its worst device sees 30.1, 25.7 and 25.5 mV over VDD at slow, tt and
-fast; the CDAC driver settles the MSB plate to 0.2 mV in 51 ns at slow and
-holds a plate within 22.8 to 25.7 mV of its rail through two SAR steps at
--1.0 FS; the delayed enable falls 408 to 1338 ns after enable over the
-corners. The corner crossings are in `doc/crossings.rst`.
+From single `signoff sim` runs of the block benches on the later cells: the
+comparator's worst device sees 33.1, 39.3 and 32.3 mV over VDD at tt, slow
+and fast, with a third comparator whose inputs flip between 0.05 and 0.93 V
+(decision 7.7 ns at tt for 0.5 LSB, 0.184 pJ a decision); the bottom-plate
+switch's worst device sees 28.9 mV over VDD at tt; the CDAC driver at tt
+settles the MSB plate in 31.6 ns, holds a plate within 25.6 mV of its rail
+through two SAR steps at -1.0 FS, and its worst device sees 21.0 mV over
+VDD. `make crossings` ended SIGNOFF PASS on the cells of commit "Comparator, bootstrap
+and driver mended for the crossings" (`doc/crossings.rst`).
 
 `.ci/run` on a clean clone of commit "Pending list, README and review rows
 from the whole run" ended SIGNOFF OPEN for the converter (everything that
-fails is on the pending list) and SIGNOFF PASS for the drawn core, with the
-same figures. Its `make test` took 50.5 minutes on 8 cores, against the
-30 minutes aimed at; the minutes of each run are in `signoff/pending` under
-ci_time. The supply train sweep was run at the slow corner alone
+failed was on the pending list) and SIGNOFF PASS for the drawn core, with the
+figures of the table. Its `make test` took 50.5 minutes on 8 cores, against
+the 30 minutes aimed at. A `.ci/run` on a clean clone of commit "Enable
+bench: 100 GOhm shunts, so that its operating point converges at slow" was
+started and had not finished when this text was written: pytest passed, the
+enable bench read 50.45 mV of overstress and 0 LSB of wake error at tt, and
+58.11 mV and 0 LSB at fast, with the CDAC drivers as the worst instances;
+slow, the ramp, the supply, power and droop runs were still going, so this
+commit has no CI verdict. The tighter charge tolerance of the converter
+fixture makes each converter run about 2.5 times slower (`signoff/pending`,
+ci_time). The supply train sweep was run at the slow corner alone
 (`doc/supply_sweep.rst`).
 
 ## Documents
