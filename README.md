@@ -151,10 +151,11 @@ figures of the table. Its `make test` took 50.5 minutes on 8 cores, against
 the 30 minutes aimed at. A `.ci/run` on a clean clone of commit "Enable
 bench: 100 GOhm shunts, so that its operating point converges at slow" was
 started and had not finished when this text was written: pytest passed, the
-enable bench read 50.45 mV of overstress and 0 LSB of wake error at tt, and
-58.11 mV and 0 LSB at fast, with the CDAC drivers as the worst instances;
-slow, the ramp, the supply, power and droop runs were still going, so this
-commit has no CI verdict. The tighter charge tolerance of the converter
+enable bench read 50.45, 97.74 and 58.11 mV of overstress at tt, slow and
+fast (CDAC drivers at tt and fast; at slow the comparator's output
+compare_n, 97.7 mV past a rail) and 0, 1 and 0 LSB of wake error; the ramp
+at fast read every code right; the ramp at tt and slow, the supply, power
+and droop runs were still going, so this commit has no CI verdict. The tighter charge tolerance of the converter
 fixture makes each converter run about 2.5 times slower (`signoff/pending`,
 ci_time). The supply train sweep was run at the slow corner alone
 (`doc/supply_sweep.rst`).
