@@ -14,7 +14,8 @@
 * The runs stopped with 'timestep too small' (cause unrecorded) where a large
 * step met a fast digital-analog event: the enable delay's trigger, or a
 * clock edge. A tighter charge tolerance (1e-16 C, the default is 1e-14 C)
-* takes the step down before such events; it costs about 1.6 times the time.
+* takes the step down before such events. It costs about 1.6 times the time
+* in short runs, and about 2.5 times over the whole enable bench.
 .options chgtol=1e-16
 
 * SUPPLY AND REFERENCE

@@ -24,6 +24,11 @@ def pair_key(a, b):
     return (a, b) if a <= b else (b, a)
 
 
+def device_pair_keys(drain, gate, source):
+    """Keys of a MOS's terminal pairs that join two different nodes."""
+    return [pair_key(a, b) for a, b in terminal_pairs(drain, gate, source) if a != b]
+
+
 def difference(a, b):
     """ngspice vector expression of Va - Vb; the ground node has no vector."""
     if a == GROUND:
@@ -54,10 +59,7 @@ def scan_lines(devices, supply):
     names = OrderedDict()
     nodes = OrderedDict()
     for _name, drain, gate, source, _bulk in devices:
-        for a, b in terminal_pairs(drain, gate, source):
-            if a == b:
-                continue
-            key = pair_key(a, b)
+        for key in device_pair_keys(drain, gate, source):
             if key not in names:
                 names[key] = f"ovs_p{len(names)}"
             for node in key:
@@ -80,10 +82,8 @@ def group_maxima(devices, names, found):
     for parent, members in groups(devices).items():
         excess = None
         for _name, drain, gate, source, _bulk in members:
-            for a, b in terminal_pairs(drain, gate, source):
-                if a == b:
-                    continue
-                name = names[pair_key(a, b)]
+            for key in device_pair_keys(drain, gate, source):
+                name = names[key]
                 if name not in found:
                     raise NetlistError(f"no overstress figure {name} for {parent}")
                 if excess is None or found[name] > excess:
