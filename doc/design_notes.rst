@@ -220,7 +220,12 @@ CDAC driver
   run at tt of that step (a +0.9 FS input from enable) gave -62 mV, and
   -57 mV with the minimum width of MNE and MNH raised from 0.15 to 0.3 um,
   which is less than their strength suggests; the share of the plate's own
-  response time against that of XP was not separated. Not changed.
+  response time against that of XP was not separated. With MNO's length
+  also grown below scale 1/2 (to 1.04 um at most), so that the small plates
+  fall no faster than the MSB's, the short run gave -47 mV, and the
+  driver takes both. In the unfinished CI run of commit "Enable bench:
+  100 GOhm shunts ..." the enable bench read 50.45 mV at tt (N-side bit 2
+  driver) and 58.11 mV at fast (P-side bit 5 plate again): still missed.
 
 Comparator
 ----------
