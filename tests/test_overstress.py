@@ -55,8 +55,20 @@ def test_worst_in_both_orders():
         overstress.worst({})
 
 
+def require_ngspice(kit=True):
+    # Fail, never skip, without the simulator or the kit. A skipped scan would let a bare machine pass.
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH; install it to run the overstress scan tests")
+    if not kit:
+        return
+    for library in ("cornerMOSlv.lib", "cornerCAP.lib"):
+        if not os.path.isfile(os.path.join(PDK, library)):
+            pytest.fail(f"{library} is missing under {PDK}; set PDK_ROOT to the IHP SG13G2 kit")
+
+
 def scan(tmp_path, left_gate, right_drain):
     """Overstress of each instance with a1..a5 held by sources and VDD at 1.2 V."""
+    require_ngspice()
     devices = flat()
     nodes, lines, pairs = overstress.scan_lines(devices, "vdd")
     deck = [
@@ -113,10 +125,6 @@ def test_device_takes_its_largest_pair():
     assert overstress.group_maxima(devices, pairs, found) == {"xdut.xa": 0.02}
 
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
-
-
-@needs_ngspice
 def test_known_excess_in_both_orders(tmp_path):
     # left: Vgs = 1.3 V, 0.1 V above VDD; right: Vds = 1.25 V, 0.05 V above VDD
     maxima = scan(tmp_path, 1.3, 1.25)
@@ -127,7 +135,6 @@ def test_known_excess_in_both_orders(tmp_path):
     assert overstress.worst(swapped) == ("xdut.xright", pytest.approx(0.1, abs=1e-3))
 
 
-@needs_ngspice
 def test_negative_gate_counts_by_magnitude(tmp_path):
     maxima = scan(tmp_path, -0.2, 0.0)
     # the left PMOS sees |Vgs| = 1.4 V between its gate and VDD
@@ -135,5 +142,6 @@ def test_negative_gate_counts_by_magnitude(tmp_path):
 
 
 def test_failed_run_raises(tmp_path):
+    require_ngspice(kit=False)
     with pytest.raises(WaveError):
         spice.run(str(tmp_path), "bad.sp", "bad deck\nr1 a\n.end\n", timeout=60)
