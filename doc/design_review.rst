@@ -1,16 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had
-no part in it and worked from the requirements and the plan alone. They
-worked concrete cases through it and reported only faults they could show.
-A second reading of the plan later added four cases (S1 to S4). Every
-finding below names the test or run that covers it. The whole-converter
-benches (ramp, enable, supply, power, droop) run in CI through
-``signoff run``. The block benches (bootstrap, bottom_switch, dac_driver,
-vcm, comparator, comparator_leak) are entries of ``signoff/vitsar.toml``
-that no row names, so ``signoff run`` leaves them out; ``make blocks`` runs
-them at the tt, slow and fast corners, outside CI.
+The plan was reviewed against the requirements alone before any circuit was
+designed. Concrete cases were worked through it, and only faults that a case
+could show were reported. A second reading of the plan later added four
+cases (S1 to S4). Every finding below names the test or run that covers it.
+The whole-converter benches (ramp, enable, supply, power, droop) run in CI
+through ``signoff run``. The block benches (bootstrap, bottom_switch,
+dac_driver, vcm, comparator, comparator_leak) are entries of
+``signoff/vitsar.toml`` that no row names, so ``signoff run`` leaves them
+out; ``make blocks`` runs them at the tt, slow and fast corners, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +79,8 @@ them at the tt, slow and fast corners, outside CI.
      - serious
      - 1.5 um square units; the CDAC generator refuses a unit narrower
        than 1.14 um or smaller than 1.30 um2.
-     - ``tests/test_gen_cdac.py``. The DRC of a generated tile comes with
-       the layout and is listed in ``signoff/pending``.
+     - ``tests/test_gen_cdac.py``; DRC and LVS of the drawn tile of 24
+       units, judged in the configuration ``signoff/vitsar_sampler.toml``.
    * - R7
      - XP and XN sit on opposite sides of VCM in the droop case, so their
        leakages add; 35 pA each on 2.4 pF droops 0.26 mV.
@@ -119,7 +118,7 @@ them at the tt, slow and fast corners, outside CI.
        path of three minimum NMOS with a boosted gate from cycle 1, and a
        helper path of three minimum NMOS gated at VDD (D1 to D9).
      - ``bottom_switch`` bench (``settle_err_mv`` against 0.25 mV,
-       ``leak_low_pa``); ``droop`` bench; ``ramp`` at the slow corner.
+       ``leak_total_low_pa``); ``droop`` bench; ``ramp`` at the slow corner.
    * - S1
      - Ramp points on codes 64, 192, ... 960 leave the six low bits all 0,
        so swapped low bits or a wrong unit count pass unseen.
@@ -163,14 +162,13 @@ The first cut showed that no plain-gated bottom-plate switch both settles X
 at slow and meets the droop at fast, and that forcing the plates to VSS at
 power-down pushes a top plate below VSS. The plan was changed to a boosted
 settle path closed from cycle 1 and a power-down through the midscale
-pattern, and one reviewer who had no part in it read the changed plan
-against the requirements (D1 to D4). Building it showed that the plain PMOS
-path cannot pull X up from below VCM, so a helper path was added. That
-change, with the drivers holding their state until a delayed enable, went to
-a second reviewer who read only the requirements and the changed plan
-(D5 to D9). The drawn core then showed that the settle boost needs a larger
-capacitor and disturbs VCM, and those changes went to a third reviewer on the
-same terms (D10 to D13). Every fix below is in the design.
+pattern, and the changed plan was reviewed against the requirements
+(D1 to D4). Building it showed that the plain PMOS path cannot pull X up from
+below VCM, so a helper path was added. That change, with the drivers holding
+their state until a delayed enable, was reviewed against the requirements and
+the changed plan alone (D5 to D9). The drawn core then showed that the settle
+boost needs a larger capacitor and disturbs VCM, and those changes were
+reviewed on the same terms (D10 to D13). Every fix below is in the design.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +294,7 @@ Repairs of the first cut
 ------------------------
 
 The first cut was reviewed once built, and each repair below has its test or
-run. The figures are in ``README.md``.
+run. The figures are in the README, under Results.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +330,7 @@ run. The figures are in ``README.md``.
      - 417 mV over VDD at slow on the P-side MSB driver.
      - Found 6 ns after track rose with +1.0 of full scale after -0.9: the
        MSB plate, already at VREF, is lifted to about 1.4 V by XP while its
-       input finger has no gate drive yet (``doc/design_notes.rst``). The
+       input finger has no gate drive yet (Design notes, Power-down). The
        driver's pull-down now has a cascode with its gate at VDD, so no
        device sees the lifted plate against VSS.
      - ``enable`` bench at slow, whose conversions go from -1.0 to +1.0 of
@@ -364,9 +362,9 @@ run. The figures are in ``README.md``.
    * - 7
      - Architecture changes beyond the plan need a review before they are
        built.
-     - The helper path, the driver hold and the timing change went to a
-       reviewer who read only the requirements and the changed plan
-       (D5 to D9 above); the boost capacitor and VB changes to a third one
+     - The helper path, the driver hold and the timing change were
+       reviewed against the requirements and the changed plan (D5 to D9
+       above), and the boost capacitor and VB changes on the same terms
        (D10 to D13).
      - This document.
 
@@ -392,7 +390,7 @@ bench, and leave the blocks, ports and timing of the plan as they were.
      - hold_early is NAND(son, enable_i), so M9 holds SB until M5 has
        opened and SG has risen. Its pull-up is starved, so SB falls slowly
        at the sampling edge, and hold_late is starved more, so M4 acts after
-       SB (``doc/design_notes.rst``).
+       SB (Design notes, Bottom-plate switch).
      - ``bottom_switch`` bench at tt, slow and fast (``overstress_mv``,
        ``settle_err_mv``); ``enable`` bench (overstress row); the drawn core
        (DRC, LVS, area).
@@ -424,7 +422,7 @@ bench, and leave the blocks, ports and timing of the plan as they were.
        96 mV over VDD).
      - The tail gate's edges are slowed by a larger MOS capacitor on
        evaluate, and the drains rise gently at reset through a weaker
-       release pull-down (``doc/design_notes.rst``, Comparator).
+       release pull-down (Design notes, Comparator).
      - ``comparator`` bench, whose third comparator flips between those
        inputs every cycle (``overstress_mv``, decisions); ``enable`` bench
        (overstress row).
@@ -435,8 +433,8 @@ bench, and leave the blocks, ports and timing of the plan as they were.
        operating point.
      - 6 fF on enable_b, drawn in the sampler core; the bottom_switch bench
        raises its Newton iteration limits and tightens its charge tolerance.
-     - ``make crossings`` (``doc/crossings.rst``); the drawn core (DRC,
-       LVS, area).
+     - ``make crossings`` (Corner crossings, Results); the drawn core
+       (DRC, LVS, area).
    * - 13
      - When a +0.9 FS conversion ends and the midscale pattern is set, bits
        8, 7, 6, 3 and 2 fall together and XP falls 0.34 V; the bit 5 plate,
