@@ -182,11 +182,20 @@ CDAC driver
   now scale with their plates (a subcircuit parameter, 1 for the MSB), and
   the pull-down turns on a stage after the pull-up. XP then stays above
   18 mV in the same run.
-- Second cut. A released MSB plate waiting on VREF is lifted to about 1.46 V
-  at the start of a full-scale track (see Power-down). The pull-down now has
-  a cascode at the plate with its gate at VDD and takes its data on the
-  rail-side device, so the lifted plate is never across a device with its
-  gate at VSS.
+- Second cut. The plate kick at the start of track that gave 417 mV in the
+  first cut (see Power-down) gave 433 mV over VDD in the overstress row on
+  the second-cut driver before its cascode. The corner and the device of that
+  reading were not recorded. A released MSB plate waiting on VREF is lifted
+  to about 1.46 V at the start of a full-scale track. That driver's pull-down
+  was MNE (1 um, next to the plate, gated by x like the MPO path) in series
+  with MNO (1.5 um, gated by DB), so a released driver had the lifted plate
+  across MNE with its gate at VSS. Commit "CDAC driver pull-down cascoded at
+  VDD with a NOR on the rail side ..." made MNE a cascode with its gate at
+  VDD and gave MNO the data as ng = NOR(D, xb) on the rail side, so the lifted
+  plate is never across a device with its gate at VSS. With the cascode and
+  the output devices scaled with their plates, the worst devices of the
+  overstress row were the P-side drivers of bits 7 and 6 at a SAR step of a
+  -1.0 FS conversion (next note), and the comparator input at slow.
 - Second cut. At each SAR step a high plate falls while a smaller one
   rises, and X moves by the difference. Every plate held at VSS was pulled
   below it by about its hold time constant times the slope of X. With the
@@ -425,7 +434,7 @@ Converter runs
   so they took part in every Newton iteration and in the step control. A
   10 us run of the enable deck took 36 s with them and 24 s without.
   The enable bench now saves every node that a device terminal touches and
-  reduces each distinct terminal pair to its largest |Va - Vb| - VDD after
+  reduces each distinct terminal pair to its largest ``|Va - Vb| - VDD`` after
   the transient, in ngspice's control language (1441 pairs at the
   converter level); nothing is added to the circuit. The enable bench at
   tt took 19.9 minutes this way, against 45 minutes in the clean-clone CI
