@@ -63,9 +63,9 @@ bottom-plate switches) is drawn in Magic Tcl, mirrored about the P/N axis.
 ## Setting up and running
 
 The machine needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with
-d_cosim, Icarus Verilog 13, xschem, Magic, KLayout, GNU make, Python 3.11
-and the sign-off command `signoff`, which this project needs but does not
-provide. Two commands do all the set-up on a fresh machine, including the
+d_cosim, Icarus Verilog 13, xschem, Magic, KLayout, Netgen (LVS), GNU make,
+Python 3.11 and the sign-off command `signoff`, which this project needs but
+does not provide. Two commands do all the set-up on a fresh machine, including the
 Python packages of `requirements.txt` in `.venv`:
 
 ```
