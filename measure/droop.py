@@ -1,3 +1,5 @@
+import math
+
 from .waves import WaveError
 
 START = 3.0e-6      # DAC settled on the MSB trial code
@@ -31,6 +33,28 @@ def worst_droop(figures, capacitance_p, capacitance_n):
     return polarity, values[polarity]
 
 
+def driven_top(lines, currents):
+    """The top with a current source from ground into each named net; currents holds (name, net, amps)."""
+    ends = _single_ends(lines)
+    sources = []
+    for name, net, amps in currents:
+        if any(line.split()[:1] == [name] for line in lines):
+            raise WaveError(f"analog top: {name} is already an instance")
+        if not any(net in line.split()[1:] for line in lines[:ends]):
+            raise WaveError(f"analog top: no net {net} to drive")
+        if not math.isfinite(amps):
+            raise WaveError(f"{name}: current {amps!r} is not a number")
+        sources.append(f"{name} 0 {net} dc {amps:.9e}")
+    return lines[:ends] + sources + lines[ends:]
+
+
+def _single_ends(lines):
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise WaveError(f"analog top: expected one .ends, found {len(ends)}")
+    return ends[0]
+
+
 def probed_top(text, arrays):
     """The analog top with a 0 V source between each top plate and its array.
 
@@ -39,9 +63,7 @@ def probed_top(text, arrays):
     the integration step by more than the limit.
     """
     lines = text.splitlines()
-    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(ends) != 1:
-        raise WaveError(f"analog top: expected one .ends, found {len(ends)}")
+    ends = _single_ends(lines)
     probes = []
     for instance, net, probe in arrays:
         found = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
@@ -53,4 +75,4 @@ def probed_top(text, arrays):
         words[1] = f"{net}_array"
         lines[found[0]] = " ".join(words)
         probes.append(f"{probe} {net} {net}_array 0")
-    return lines[:ends[0]] + probes + lines[ends[0]:]
+    return lines[:ends] + probes + lines[ends:]

@@ -1,6 +1,11 @@
+import importlib.util
+import os
+import tomllib
+
 import pytest
 
-from measure.droop import differential_droop, held_change, probed_top, worst_droop
+from measure import spice
+from measure.droop import HOLD, differential_droop, driven_top, held_change, probed_top, worst_droop
 from measure.waves import WaveError
 
 ARRAY = 3.7e-12
@@ -68,3 +73,96 @@ def test_probe_on_a_changed_top_fails():
         probed_top(TOP.replace("xcdacn XN N9 VSS cdac\n", ""), ARRAYS)
     with pytest.raises(WaveError):
         probed_top(TOP.replace(".ends top", ""), ARRAYS)
+
+
+def test_sources_drive_the_named_nets():
+    lines = driven_top(TOP.splitlines(), [("iknown_p", "XP", 2e-11), ("iknown_n", "XN", -2e-11)])
+    # from ground into the net
+    assert lines[-3:] == ["iknown_p 0 XP dc 2.000000000e-11", "iknown_n 0 XN dc -2.000000000e-11", ".ends top"]
+
+
+def test_bad_source_fails():
+    lines = TOP.splitlines()
+    with pytest.raises(WaveError):
+        driven_top(lines, [("xcomp", "XP", 2e-11)])
+    with pytest.raises(WaveError):
+        driven_top(lines, [("iknown_p", "XQ", 2e-11)])
+    with pytest.raises(WaveError):
+        driven_top(lines, [("iknown_p", "XP", float("nan"))])
+    with pytest.raises(WaveError):
+        driven_top(lines[:-1], [("iknown_p", "XP", 2e-11)])
+
+
+# KNOWN CURRENT ON THE DROOP DECK
+# The droop deck runs at the fast corner on the schematic cells, once plain
+# and once with 20 pA driven into XP and drawn out of XN.
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("droop_bench", os.path.join(spice.ROOT, "benches/droop.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+BENCH = load_bench()
+
+
+def fast_header(folder, seed=1):
+    with open(os.path.join(spice.ROOT, "signoff/vitsar.limits.toml"), "rb") as handle:
+        corner = next(entry for entry in tomllib.load(handle)["corner"] if entry["name"] == "fast")
+    with open(os.path.join(spice.ROOT, "signoff/vitsar.toml"), "rb") as handle:
+        options = tomllib.load(handle)["spice"]["options"]
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+    sections = [("cornerMOSlv.lib", f"mos_{corner['process']}_mismatch"),
+                ("cornerMOShv.lib", f"mos_{corner['process']}_mismatch"),
+                ("cornerRES.lib", f"res_{corner['res']}_mismatch"),
+                ("cornerCAP.lib", f"cap_{corner['cap']}_mismatch"),
+                ("cornerHBT.lib", f"hbt_{corner['hbt']}_mismatch"),
+                ("cornerDIO.lib", f"dio_{corner['process']}")]
+    missing = [name for name, _section in sections if not os.path.isfile(os.path.join(models, name))]
+    assert not missing, f"kit models missing in {models}: " + ", ".join(missing)
+
+    lines = [f"* fast, seed {seed}"]
+    lines += [f".lib {os.path.join(models, name)} {section}" for name, section in sections]
+    lines += [f".option seed={seed} {options}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner["params"].items()]
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def schematic_cells(folder):
+    built = ["vitsar_bootstrap", "vitsar_bottom_switch", "vitsar_switch_driver", "vitsar_dac_driver",
+             "vitsar_enable_delay", "vitsar_comparator", "vitsar_vcm"]
+    paths = [os.path.join(spice.ROOT, "build/netlists", f"{name}.spice") for name in built]
+    paths += [os.path.join(spice.ROOT, "spice", name) for name in ("vitsar_sampler.spice", "vitsar_cdac.spice")]
+    missing = [path for path in paths if not os.path.isfile(path)]
+    assert not missing, "run make all first: " + ", ".join(missing)
+
+    lines = []
+    for path in paths:
+        with open(path) as handle:
+            lines += [line for line in handle.read().splitlines() if line.strip().lower() != ".end"]
+    path = os.path.join(folder, "cells.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def test_known_current_reads_back(tmp_path):
+    folder = str(tmp_path)
+    current = 20e-12
+    capacitance, plain, (driven,) = BENCH.known_answer(folder, fast_header(folder), schematic_cells(folder), [current])
+
+    # 1025 units of 2.25 um2 at 0.9 x 1.5 fF/um2 (3.11 pF), their perimeter
+    # (0.25 pF) and 0.45 pF of top-plate wiring
+    assert capacitance == pytest.approx(3.81e-12, rel=0.1)
+
+    # 20 pA over 9 us on 3.81 pF is 47.3 uV. The plate's other loads take
+    # under 1 % of the current, so the reading may fall short by that much.
+    charge_p, charge_n = BENCH.driven_charges(plain, driven)
+    expected = current * HOLD / capacitance
+    assert held_change(charge_p, capacitance) == pytest.approx(expected, rel=0.03)
+    assert held_change(charge_n, capacitance) == pytest.approx(-expected, rel=0.03)
+    assert differential_droop(charge_p, charge_n, capacitance, capacitance) == pytest.approx(2 * expected, rel=0.03)
