@@ -461,3 +461,61 @@ Converter runs
   1 TOhm the operating point passed (1 us runs at slow); the enable bench
   takes that, and the power bench, which reads the sleep current, keeps
   1 TOhm.
+
+Droop reading
+-------------
+
+The droop row reads the charge that reaches each array, not the voltage of
+the held node. A 0 V source is placed between each top plate (XP, XN) and
+its array, its current is integrated over the 9 us hold, and the charge is
+divided by the array's capacitance at its top plate, measured in a short
+run of the same bench. The charge on the array is the held sample, and its
+reading does not move with the integration step, while the node voltage of
+the same run does (see the droop bench under Converter runs).
+
+We checked the reading against a known current. The deck of the row, at
+the positive polarity, was run once as it is and once with an ideal DC
+source driving a known current from ground into XP and the same current
+out of XN. The plain run was subtracted from the driven one, so the
+leakage of the circuit drops out, and the remainder was compared with
+I x 9 us / C. All runs are at the fast corner with seed 1 (C = 3.809 pF).
+
+=========  ========  ==============  =============  =========  =======
+Core       Max step  Source          Expected (uV)  Read (uV)  Error
+=========  ========  ==============  =============  =========  =======
+extracted  10 ns     +20 pA into XP  +47.26         +46.89     -0.77 %
+extracted  10 ns     -20 pA into XN  -47.26         -46.95     -0.64 %
+extracted  10 ns     -20 pA into XP  -47.26         -46.89     -0.77 %
+extracted  10 ns     +20 pA into XN  +47.26         +46.95     -0.64 %
+extracted  2 ns      +20 pA into XP  +47.26         +46.89     -0.77 %
+extracted  2 ns      -20 pA into XN  -47.26         -46.95     -0.64 %
+schematic  10 ns     +20 pA into XP  +47.26         +47.17     -0.18 %
+schematic  10 ns     -20 pA into XN  -47.26         -47.22     -0.08 %
+=========  ========  ==============  =============  =========  =======
+
+- The extracted rows use the header and cells that ``signoff sim
+  signoff/vitsar.toml droop --corner fast`` wrote for fast sample 1 (Magic
+  extraction of the sampler core), copied to
+  ``/work/runs/hB/known_extracted``, and were made there with
+  ``python3 benches/droop.py --known-pa 20 -20`` with SIGNOFF_DIR,
+  SIGNOFF_HEADER and SIGNOFF_NETLIST set to that folder and its two files.
+  The 2 ns rows are the same two decks with the maximum step changed by
+  hand, in ``/work/runs/hB/known_extracted_2ns``.
+- The schematic rows come from ``tests/test_droop.py``, which runs the
+  plain and the driven deck side by side on the schematic cells and fails
+  beyond 3 % or with the array outside 3.81 pF +/- 10 %. It takes about
+  23 s on this machine.
+- The reading is short of I x 9 us / C by the share of the current that
+  charges the other loads on X (comparator input, switch junctions and
+  wiring), about 25 to 30 fF in the extracted core. The held node droops by
+  I x 9 us over the array and those loads together, which is what the
+  reading gives.
+- The plain run read +0.3216 fC into the P array and +0.0143 fC into the
+  N array, the same as the row's fast sample 1 at the positive polarity.
+  Its XN moved -0.162 mV at 10 ns and -0.142 mV at 2 ns, against the
+  +0.004 mV that its array's charge gives.
+- The node voltages of the driven runs, less those of the plain run, also
+  give the known change (+46.9 uV on XP), because the drift is the same in
+  both. The known answer therefore shows the scale and sign of the charge
+  reading, and the choice between the two readings rests on the step
+  dependence.
