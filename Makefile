@@ -23,7 +23,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # NETLISTS
-netlists: $(NETLISTS) spice/vitsar_cdac.spice
+netlists: $(NETLISTS) spice/vitsar_cdac.spice spice/vitsar_cdac_bits.spice
 
 # xschem leaves the top level commented out, so the sed turns it into a subcircuit
 build/netlists/%.spice: xschem/%.sch
@@ -37,6 +37,10 @@ build/netlists/%.spice: xschem/%.sch
 
 spice/vitsar_cdac.spice: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py > $@.tmp && mv $@.tmp $@
+
+# the simulation form, one device a plate; the drawn tile keeps the units
+spice/vitsar_cdac_bits.spice: scripts/gen_cdac.py
+	$(PYTHON) scripts/gen_cdac.py --per-bit > $@.tmp && mv $@.tmp $@
 
 # LAYOUT
 # Magic exits with 0 after an error in a script, so its log is searched too.
@@ -80,7 +84,7 @@ build/rtl/vitsar_seq.vvp: rtl/vitsar_seq_cosim.sv rtl/vitsar_seq.sv
 # sim converts the eight-point ramp at the typical corner and prints the codes
 sim: all
 	signoff sim signoff/vitsar.toml ramp --corner tt
-	@grep '^codes' build/signoff/vitsar.sim.ramp/spec/ramp/tt/post.log
+	@grep '^codes' build/signoff/vitsar.sim.ramp/spec/ramp/tt/command.log
 
 test: all
 	$(PYTHON) -m pytest -q tests

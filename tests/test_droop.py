@@ -136,7 +136,7 @@ def schematic_cells(folder):
     built = ["vitsar_bootstrap", "vitsar_bottom_switch", "vitsar_switch_driver", "vitsar_dac_driver",
              "vitsar_enable_delay", "vitsar_comparator", "vitsar_vcm"]
     paths = [os.path.join(spice.ROOT, "build/netlists", f"{name}.spice") for name in built]
-    paths += [os.path.join(spice.ROOT, "spice", name) for name in ("vitsar_sampler.spice", "vitsar_cdac.spice")]
+    paths += [os.path.join(spice.ROOT, "spice", name) for name in ("vitsar_sampler.spice", "vitsar_cdac_bits.spice")]
     missing = [path for path in paths if not os.path.isfile(path)]
     assert not missing, "run make all first: " + ", ".join(missing)
 

@@ -1,10 +1,14 @@
+import os
 import re
+import shutil
 import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
 
 import pytest
+
+from measure import spice
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "gen_cdac.py"
 UNIT = re.compile(r"^(XC\w+) (\S+) (\S+) cap_cmim w=(\S+) l=(\S+)$")
@@ -81,3 +85,56 @@ def test_garbled_option():
 def test_committed_netlist_is_current():
     committed = (SCRIPT.parent.parent / "spice" / "vitsar_cdac.spice").read_text()
     assert run().stdout == committed
+
+
+# PER-BIT SIMULATION FORM
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+MERGED = re.compile(r"^XC(\w+) X (\S+) cap_cmim w=(\S+)u l=(\S+)u$")
+
+
+def merged_devices(text):
+    return {plate: (float(w), float(l)) for _tag, plate, w, l in
+            (MERGED.match(line).groups() for line in text.splitlines() if MERGED.match(line))}
+
+
+def test_per_bit_keeps_area_and_perimeter():
+    result = run("--per-bit")
+    assert result.returncode == 0, result.stderr
+    devices = merged_devices(result.stdout)
+    assert set(devices) == {f"P{bit}" for bit in range(10)} | {"PD"}
+    for plate, (width, length) in devices.items():
+        count = 1 if plate == "PD" else 2 ** int(plate[1:])
+        assert width * length == pytest.approx(2.25 * count, rel=1e-5)
+        assert width + length == pytest.approx(3.0 * count, rel=1e-5)
+    assert devices["P0"] == (1.5, 1.5)
+    assert " m=" not in result.stdout
+
+
+def plate_capacitance(tmp_path, form, corner):
+    """Charge drawn by each plate of one array when its top plate ramps by 1 V."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    library = os.path.join(KIT, "cornerCAP.lib")
+    if not os.path.isfile(library):
+        pytest.fail(f"cornerCAP.lib is missing under {KIT}; set PDK_ROOT to the IHP SG13G2 kit")
+    plates = [f"P{bit}" for bit in range(9, -1, -1)] + ["PD"]
+    deck = ["cdac form test", f".lib {library} {corner}", run(*form).stdout, "vtop x 0 pwl(0 0 10n 1)"]
+    deck += [f"v{plate} {plate.lower()} 0 0" for plate in plates]
+    deck += ["xarray x " + " ".join(plate.lower() for plate in plates) + " 0 vitsar_cdac",
+             ".control", "tran 0.1n 20n"]
+    deck += [f"meas tran q{plate.lower()} integ i(v{plate}) from=0 to=20n" for plate in plates]
+    deck += [".endc", ".end"]
+    log = spice.run(str(tmp_path / "_".join(form or ["units"])), "cdac.sp", "\n".join(deck) + "\n", 120)
+    found = spice.figures(log)
+    return {plate: abs(found[f"q{plate.lower()}"]) for plate in plates}
+
+
+@pytest.mark.parametrize("corner", ["cap_typ", "cap_wcs", "cap_bcs"])
+def test_per_bit_matches_units(tmp_path, corner):
+    units = plate_capacitance(tmp_path, [], corner)
+    merged = plate_capacitance(tmp_path, ["--per-bit"], corner)
+    for plate, charge in units.items():
+        assert merged[plate] == pytest.approx(charge, rel=2e-4), plate
+    # a plate of 512 units against one of 256, so a wrong count shows
+    assert merged["P9"] == pytest.approx(2 * merged["P8"], rel=0.01)
