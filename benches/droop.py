@@ -72,21 +72,8 @@ def array_capacitance(folder, header, cells):
 
 def run_together(decks, timeout):
     """Figures of each (folder, deck text), with at most PARALLEL ngspice runs at a time."""
-    results = []
-    for first in range(0, len(decks), PARALLEL):
-        started = []
-        try:
-            for folder, text in decks[first:first + PARALLEL]:
-                started.append(spice.start(folder, "droop.sp", text))
-            results += [spice.figures(spice.finish(run, timeout)) for run in started]
-        finally:
-            # a failed run must not leave its partner running
-            for process, log, _path, _log_path in started:
-                if process.poll() is None:
-                    process.kill()
-                    process.wait()
-                log.close()
-    return results
+    jobs = [(folder, "droop.sp", text) for folder, text in decks]
+    return [spice.figures(log) for log in spice.run_all(jobs, timeout, PARALLEL)]
 
 
 def known_answer(folder, header, cells, currents):

@@ -18,7 +18,7 @@ Vinn vinns 0 0.35
 
 .control
 save i(vsupply) i(vreference)
-tran 50n 65u
+tran 50n 65u 0 10n
 * two whole conversions, from cycle 0 of the second conversion after enable
 meas tran supply_active avg i(vsupply) from=12.5u to=32.5u
 meas tran reference_active avg i(vreference) from=12.5u to=32.5u

@@ -47,7 +47,7 @@ Vexpected expected 0 PWL(0 {code1*1m}
 
 .control
 save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 expected
-tran 50n 90.2u
+tran 50n 90.2u 0 10n
 linearize valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 expected
 set wr_singlescale
 set wr_vecnames

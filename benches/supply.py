@@ -4,22 +4,23 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import spice  # noqa: E402
+from measure import netlist, spice  # noqa: E402
 from measure.supply import DELAYS, QUIET, SWEEP_DELAYS, largest_shift, mean_code  # noqa: E402
-from measure.waves import read_wrdata  # noqa: E402
+from measure.waves import WaveError, read_wrdata  # noqa: E402
 
+HIERARCHY = ["spice/vitsar_sampler.spice", "spice/vitsar_analog.spice"]
 OUTPUTS = "valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0"
 STOP = "30.2u"
 
 
-def deck(header, cells, amplitude, delay):
+def deck(header, cells, fixture, amplitude, delay):
     lines = [f"Vitsar supply steps, {amplitude * 1000:g} mV train delayed {delay}",
              f".include {header}", f".include {cells}",
              f".param amplitude={amplitude:g} delay={delay}"]
-    lines += spice.converter_fixture()
+    lines += fixture
     with open(os.path.join(spice.ROOT, "benches/supply.inc")) as handle:
         lines += handle.read().splitlines()
-    lines += [".control", "save " + OUTPUTS, f"tran 50n {STOP}", "linearize " + OUTPUTS,
+    lines += [".control", "save " + OUTPUTS, f"tran 50n {STOP} 0 10n", "linearize " + OUTPUTS,
               "set wr_singlescale", "set wr_vecnames", "wrdata codes.txt " + OUTPUTS,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -34,15 +35,22 @@ def main():
     cells = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # One run at a time: signoff already runs the corners side by side.
+    paths = [cells] + [os.path.join(spice.ROOT, name) for name in HIERARCHY]
+    sources = [open(path).read() for path in paths]
+    fixture = spice.converter_fixture(schematic_core=True)
+    stray = netlist.untouched(spice.solver_nodes(fixture), netlist.converter_devices(sources, fixture))
+    if stray:
+        raise WaveError("solver shunts on nodes that no device touches: " + " ".join(stray))
+
+    # The quiet run and the trains run side by side, one thread each. The
+    # sweep has ten delays, so it runs them three at a time.
     runs = {QUIET: (0.0, "0")}
     runs.update({delay: (0.03, delay.replace("ns", "n"))
                  for delay in (SWEEP_DELAYS if args.sweep else DELAYS)})
-    means = {}
-    for name, (amplitude, delay) in runs.items():
-        run_folder = os.path.join(folder, name)
-        spice.run(run_folder, "supply.sp", deck(header, cells, amplitude, delay), timeout=3600)
-        means[name] = mean_code(read_wrdata(os.path.join(run_folder, "codes.txt")), vdd)
+    jobs = [(os.path.join(folder, name), "supply.sp", deck(header, cells, fixture, amplitude, delay))
+            for name, (amplitude, delay) in runs.items()]
+    spice.run_all(jobs, timeout=3600, parallel=3 if args.sweep else None)
+    means = {name: mean_code(read_wrdata(os.path.join(folder, name, "codes.txt")), vdd) for name in runs}
 
     quiet = means.pop(QUIET)
     worst, shift = largest_shift(quiet, means)
@@ -55,4 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "supply")
+    spice.bench_main(main, "supply", (netlist.NetlistError,))

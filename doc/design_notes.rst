@@ -372,8 +372,9 @@ Converter runs
   6.5 minutes on a loaded machine and read every code right. With the
   default reltol of 1e-3 it was faster still, but seven of the eight ramp
   points read one code off (188 for 187, 335 for 336), so the converter
-  benches keep reltol 1e-4. The block benches keep gear, and the droop
-  bench tightens reltol to 1e-5.
+  benches keep reltol 1e-4. The block benches keep gear. The droop bench
+  first ran at reltol 1e-5 and now runs at 1e-4, since its charge reading
+  moved by 0.1 % between the two.
 - At the slow corner the whole-converter ramp ran for over 25 minutes. The
   operating point failed through gmin and source stepping, ngspice fell back
   to a transient operating point, and the transient then spent 8 ms on each
@@ -470,6 +471,74 @@ Converter runs
   1 TOhm the operating point passed (1 us runs at slow); the enable bench
   takes that, and the power bench, which reads the sleep current, keeps
   1 TOhm.
+
+Sleep operating point and solver settings
+-----------------------------------------
+
+- Every converter run starts from its operating point, with EN low. The
+  co-simulated sequencer's outputs stay low until its first event, so the
+  operating point saw sample, dac_enable and dac9 low, while EN low holds
+  them high. The CDAC drivers were then all in their high-impedance state,
+  and the plates, the drivers' inner nodes and the top plates were held by
+  nothing but rshunt. Comparing the operating points with 100 GOhm and
+  10 TOhm from every node to ground (ramp deck at tt) moved the N-side
+  plates by 36 to 61 mV and the drivers' inner nodes by up to 669 mV. The
+  co-simulation wrapper now gives these three lines inverted, and the
+  bridges turn them back, so the operating point is the reset state. The
+  enable bench shows that nothing moves from it in the first 5 us asleep.
+- With the reset state at the operating point, the same comparison moved
+  these nodes, all between two off devices or behind an off device: the
+  middle nodes of the sampler's stacked off paths (son_mid by 671 mV at tt
+  and 163 mV at slow, pulldown_mid by 76 mV, late_mid and early_mid by 6 to
+  10 mV), the CDAC drivers' node r (up to 93 mV at slow), the enable
+  delay's node sp (247 mV at slow) and the comparator's tail (35 mV at
+  slow). Without any shunt the operating point at slow failed through gmin
+  and source stepping. With 1 TOhm on the eight middle nodes of the
+  sampler alone it converged. With shunts on the drivers' r nodes, or on
+  sp and the tail, or on every node outside the sampler and the drivers,
+  but not on these eight, it failed. At tt and fast it converged with no shunt at all. The
+  converter fixture now puts 1 TOhm on those eight nodes and nothing on
+  any other node, so X is loaded by no shunt. rshunt had put 1025 shunts
+  in parallel on each top plate, about 0.5 nA out of X.
+- Without rshunt, a 10 us window at slow took 145 s of CPU against 26 s,
+  126 s of them in matrix factorisation: at -40 C the held and stacked
+  nodes carry conductances below the default pivot tolerance of 1e-13 S.
+  With pivtol at 1e-21 the window took 26 s and read the same codes. At tt
+  the global shunt made no difference to the run time once the operating
+  point was the sleep state (25 us window: 187 s with rshunt, 195 s
+  without, on a loaded machine).
+- The CDAC is simulated in a per-plate form: one cap_cmim per plate with
+  the area and perimeter of its units, typed out by scripts/gen_cdac.py
+  beside the unit form. It holds each plate's capacitance within 0.02 % of
+  the units at cap_typ, cap_wcs and cap_bcs (tests/test_gen_cdac.py) and
+  draws the same mismatch, since the kit scales sigma by 1/sqrt(area). The
+  25 us window at tt took 174 s against 196 s with the units. The drawn
+  tile and its LVS keep the units, because the merged device is narrower
+  than MIM.a.
+- chgtol is back at its default of 1e-14 C. The 25 us window at tt took
+  158 s with it and 337 s with 1e-16 C (11,307 against 25,012 time
+  points). Every converter transient runs with a 10 ns maximum step.
+  ngspice lowers trtol to 1 whenever an XSPICE device is present.
+  Restoring 7 (set xtrtol=7) cut the window to 114 s, but the LSB decision
+  of the first ramp point flipped (code 7 for 6) while X agreed within
+  0.2 uV at every strobe, so the comparator's regeneration was integrated
+  too coarsely. It was not taken.
+- The stop at the enable delay's Schmitt trigger. Short decks with the
+  wake edge shifted in 0.25 ns steps (12) and the power-down edge in track
+  shifted likewise (6) ran at tt with the 10 ns maximum step. With the
+  default tolerances 1 of 18 stopped with 'timestep too small' (power-down
+  in track at 13.43 us, 0.73 us after EN fell, where the trigger's node y
+  regenerates). Newton failed down to a 1e-20 s step with no node named,
+  so a device or code model kept reporting non-convergence. A replay of
+  the same deck with the sequencer's outputs as fixed sources ran through,
+  also with trtol at 1, so the event path of the XSPICE bridges takes part.
+  Starting the comparator's SR latch in a defined state (.ic) made it
+  worse (the shared wake edge of 12 decks stopped). itl4 at 200 or 1000
+  still stopped 1 of 18. chgtol at 1e-15 or 1e-16 stopped none of 35 and
+  30, at 1.3 and 1.65 times the time. vntol at 1e-5 (default 1e-6)
+  stopped none of the 18, nor of 18 more with the edges shifted further,
+  at no cost in time, so the fixture takes it. The cause inside the
+  bridges was not found.
 
 Droop reading
 -------------

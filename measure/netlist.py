@@ -88,3 +88,19 @@ def flatten_mos(circuits, top, path, nodes):
         elif subcircuit not in KIT_PASSIVE:
             raise NetlistError(f"{here}: unknown subcircuit {subcircuit}")
     return devices
+
+
+def converter_devices(sources, fixture):
+    """Every kit MOS of the fixture's xdut instance, flattened from the SPICE sources."""
+    circuits = read_subcircuits(sources)
+    top = [line for line in logical_lines("\n".join(fixture)) if line.startswith("xdut ")]
+    if len(top) != 1:
+        raise NetlistError("the converter fixture must hold exactly one xdut line")
+    nodes, subcircuit = instance_nodes(top[0].split())
+    return flatten_mos(circuits, subcircuit, "xdut", nodes)
+
+
+def untouched(nodes, devices):
+    """Those of nodes that no device terminal touches."""
+    touched = {node for _name, *terminals in devices for node in terminals}
+    return [node for node in nodes if node.lower() not in touched]

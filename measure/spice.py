@@ -25,6 +25,11 @@ def run(folder, deck_name, deck_text, timeout):
     return finish(start(folder, deck_name, deck_text), timeout)
 
 
+def run_converter(folder, deck_name, deck_text, timeout):
+    """Run one converter deck, made once more after a 'timestep too small' stop."""
+    return run_all([(folder, deck_name, deck_text)], timeout)[0]
+
+
 def check(text, returncode, path, log_path):
     if returncode != 0:
         raise WaveError(f"ngspice exited {returncode} on {path}; see {log_path}")
@@ -44,10 +49,26 @@ def figures(text):
     return found
 
 
-def converter_fixture(path="benches/converter.inc"):
-    """Lines of the whole-converter fixture, with $ROOT filled in."""
+SOLVER_SHUNT = re.compile(r"^(rsolver\S*\s+xdut\.xsampler\.)(x(?:boot|bot)[pn])_(\S+)(\s.*)$")
+
+
+def converter_fixture(path="benches/converter.inc", schematic_core=False):
+    """Lines of the whole-converter fixture, with $ROOT filled in.
+
+    The fixture names the sampler's inner nodes as the extracted core flattens
+    them (xbotp_son_mid); with schematic_core they take the hierarchical names
+    of the schematic core (xbotp.son_mid).
+    """
     with open(os.path.join(ROOT, path)) as handle:
-        return handle.read().replace("$ROOT", ROOT).splitlines()
+        lines = handle.read().replace("$ROOT", ROOT).splitlines()
+    if schematic_core:
+        lines = [SOLVER_SHUNT.sub(r"\1\2.\3\4", line) for line in lines]
+    return lines
+
+
+def solver_nodes(lines):
+    """Nodes that the fixture's solver shunts connect to, other than ground."""
+    return [line.split()[1] for line in lines if line.lower().startswith("rsolver")]
 
 
 def start(folder, deck_name, deck_text):
@@ -77,6 +98,77 @@ def finish(started, timeout):
         text = handle.read()
     check(text, process.returncode, path, log_path)
     return text
+
+
+# A converter run stops now and then with 'timestep too small' where the
+# enable delay's Schmitt trigger regenerates. Such a run is made once more
+# with a tighter charge tolerance, which ran every stopped deck through.
+STOP = "timestep too small"
+RETRY_OPTIONS = ".options chgtol=1e-16"
+
+
+def with_options(deck_text, options):
+    """The deck with an options line placed before its control section."""
+    lines = deck_text.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return "\n".join(lines[:index] + [options] + lines[index:]) + "\n"
+    raise WaveError("deck without a .control section")
+
+
+def stopped_at(log_path):
+    """The time of a 'timestep too small' stop in a log, or None."""
+    with open(log_path) as handle:
+        for line in handle:
+            if STOP in line.lower():
+                match = re.search(r"time\s*=\s*([-+0-9.eE]+)", line)
+                return float(match.group(1)) if match else float("nan")
+    return None
+
+
+def run_all(jobs, timeout, parallel=None):
+    """Run (folder, deck name, deck text) jobs side by side, at most `parallel` at a time.
+
+    Returns the logs in the order of the jobs. A run that stops with 'timestep
+    too small' is made once more in its folder's retry folder with
+    RETRY_OPTIONS, and says so on stdout. Any other failure, or a second stop,
+    raises and stops the partners.
+    """
+    jobs = list(jobs)
+    logs = _run_group(jobs, timeout, parallel, retry=True)
+    again = [index for index, log in enumerate(logs) if log is None]
+    if again:
+        retried = [(os.path.join(jobs[index][0], "retry"), jobs[index][1],
+                    with_options(jobs[index][2], RETRY_OPTIONS)) for index in again]
+        for index, log in zip(again, _run_group(retried, timeout, parallel, retry=False)):
+            logs[index] = log
+    return logs
+
+
+def _run_group(jobs, timeout, parallel, retry):
+    width = parallel or len(jobs) or 1
+    logs = []
+    for first in range(0, len(jobs), width):
+        started = []
+        try:
+            for folder, deck_name, deck_text in jobs[first:first + width]:
+                started.append(start(folder, deck_name, deck_text))
+            for run in started:
+                try:
+                    logs.append(finish(run, timeout))
+                except WaveError:
+                    when = stopped_at(run[3])
+                    if not retry or when is None:
+                        raise
+                    print(f"{run[2]}: {STOP} at {when:.6g} s, made again with {RETRY_OPTIONS}")
+                    logs.append(None)
+        finally:
+            for process, log, _path, _log_path in started:
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
+                log.close()
+    return logs
 
 
 def bench_main(main, name, errors=()):
