@@ -11,7 +11,7 @@
 * 0 10n), so that no 50 ns step lands on the regeneration of the enable
 * delay's Schmitt trigger. Short decks with the wake and power-down edges
 * shifted in steps of 0.1 and 0.25 ns still stopped there with 'timestep too
-* small' (no node named): 3 of 54 at the default voltage tolerance and 1 of
+* small' (no node named): 4 of 54 at the default voltage tolerance and 1 of
 * 72 at 10 uV, at no cost in time. A stopped run is made once more with a
 * tighter charge tolerance by the bench scripts.
 .options vntol=1e-5

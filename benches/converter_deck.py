@@ -1,13 +1,38 @@
 import argparse
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import ramp, spice  # noqa: E402
+from measure import netlist, ramp, spice  # noqa: E402
 from measure.waves import WaveError, read_wrdata  # noqa: E402
 
 FIXTURE = ".include benches/converter.inc"
+INCLUDE = re.compile(r"^\.include\s+spice/(\w+)\.spice\s*$", re.IGNORECASE)
+TOP = "spice/vitsar_analog.spice"
+
+
+def defined(cells):
+    """Names of the subcircuits that a cells file defines."""
+    with open(cells) as handle:
+        return {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt ")}
+
+
+def fixture_lines(cells):
+    """The converter fixture without its own copy of any cell that the bench's cells define.
+
+    The bench's cells carry the extracted sampler core, so the fixture's
+    schematic one must go, or the deck would hold two of them.
+    """
+    names = defined(cells)
+    lines = []
+    for line in spice.converter_fixture():
+        match = INCLUDE.match(line)
+        if match and match.group(1).lower() in names:
+            continue
+        lines.append(line)
+    return lines
 
 
 def deck_text(path, header, cells):
@@ -17,7 +42,12 @@ def deck_text(path, header, cells):
     if lines.count(FIXTURE) != 1:
         raise WaveError(f"{path} must include the converter fixture exactly once")
     index = lines.index(FIXTURE)
-    body = lines[1:index] + spice.converter_fixture() + lines[index + 1:]
+    fixture = fixture_lines(cells)
+    sources = [open(cells).read(), open(os.path.join(spice.ROOT, TOP)).read()]
+    stray = netlist.untouched(spice.solver_nodes(fixture), netlist.converter_devices(sources, fixture))
+    if stray:
+        raise WaveError("solver shunts on nodes that no device touches: " + " ".join(stray))
+    body = lines[1:index] + fixture + lines[index + 1:]
     return "\n".join([lines[0], f".include {header}", f".include {cells}"] + body) + "\n"
 
 
@@ -50,4 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "converter deck")
+    spice.bench_main(main, "converter deck", (netlist.NetlistError,))

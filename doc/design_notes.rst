@@ -523,22 +523,26 @@ Sleep operating point and solver settings
   of the first ramp point flipped (code 7 for 6) while X agreed within
   0.2 uV at every strobe, so the comparator's regeneration was integrated
   too coarsely. It was not taken.
-- The stop at the enable delay's Schmitt trigger. Short decks with the
-  wake edge shifted in 0.25 ns steps (12) and the power-down edge in track
-  shifted likewise (6) ran at tt with the 10 ns maximum step. With the
-  default tolerances 1 of 18 stopped with 'timestep too small' (power-down
-  in track at 13.43 us, 0.73 us after EN fell, where the trigger's node y
-  regenerates). Newton failed down to a 1e-20 s step with no node named,
-  so a device or code model kept reporting non-convergence. A replay of
-  the same deck with the sequencer's outputs as fixed sources ran through,
-  also with trtol at 1, so the event path of the XSPICE bridges takes part.
-  Starting the comparator's SR latch in a defined state (.ic) made it
-  worse (the shared wake edge of 12 decks stopped). itl4 at 200 or 1000
-  still stopped 1 of 18. chgtol at 1e-15 or 1e-16 stopped none of 35 and
-  30, at 1.3 and 1.65 times the time. vntol at 1e-5 (default 1e-6)
-  stopped none of the 18, nor of 18 more with the edges shifted further,
-  at no cost in time, so the fixture takes it. The cause inside the
-  bridges was not found.
+- The stop at the enable delay's Schmitt trigger. Short decks at tt with
+  the 10 ns maximum step, the wake edge shifted in 0.25 ns steps (12) or
+  in 0.1 ns steps (36), and the power-down edge in track shifted in
+  0.25 ns steps (6), were run with each setting. With the default
+  tolerances 1 of the first 18 stopped with 'timestep too small' (power-
+  down in track at 13.43 us, 0.73 us after EN fell, where the trigger's
+  node y regenerates), and 3 of the other 36 (wake, near 2.2 us, as y
+  regenerates and the comparator's latch resolves). Newton failed down to
+  a 1e-20 s step with no node named, so a device or a code model kept
+  reporting non-convergence. A replay of a stopped deck with the
+  sequencer's outputs as fixed sources ran through, also with trtol at 1,
+  so the event path of the XSPICE bridges takes part. The cause inside the
+  bridges was not found. Starting the comparator's latch in a defined
+  state (.ic) stopped the wake edge shared by 12 decks. itl4 at 200 or
+  1000 stopped 1 of 18 each. chgtol at 1e-15 or 1e-16 stopped none of 35
+  and of 30, at 1.3 and 1.65 times the time. vntol at 1e-5 (default 1e-6)
+  stopped 1 of 72, at no cost in time. The fixture takes vntol 1e-5, and
+  the bench scripts make a stopped run once more with chgtol 1e-16 in a
+  retry folder and say so in their output, so a stop costs one run at
+  about twice the time instead of the row.
 
 Droop reading
 -------------

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -171,10 +172,21 @@ def _run_group(jobs, timeout, parallel, retry):
     return logs
 
 
+def simulator_minutes():
+    """CPU minutes taken so far by the finished ngspice runs of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def bench_main(main, name, errors=()):
-    """Exit with main()'s status, or 1 with a one-line message on a failed run."""
+    """Exit with main()'s status, or 1 with a one-line message on a failed run.
+
+    Either way the bench says how much CPU its simulations took.
+    """
     try:
-        sys.exit(main())
+        status = main()
     except (KeyError, OSError, WaveError, *errors) as problem:
         print(f"{name}: {problem}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    print(f"simulator CPU: {simulator_minutes():.2f} min")
+    sys.exit(status)

@@ -155,14 +155,41 @@ def test_cases_and_their_edges():
 
 # PLAIN DECKS
 
+def extracted_cells(tmp_path):
+    """A cells file whose sampler core carries the extracted names of the shunted nodes."""
+    names = ("vitsar_bootstrap", "vitsar_bottom_switch", "vitsar_switch_driver", "vitsar_dac_driver",
+             "vitsar_enable_delay", "vitsar_comparator", "vitsar_vcm")
+    text = "".join(open(os.path.join(spice.ROOT, "build/netlists", f"{name}.spice")).read() for name in names)
+    text += open(os.path.join(spice.ROOT, "spice/vitsar_cdac_bits.spice")).read()
+    ports = open(os.path.join(spice.ROOT, "spice/vitsar_sampler.spice")).read()
+    header = [line for line in netlist.logical_lines(ports) if line.startswith(".subckt vitsar_sampler ")][0]
+    devices = [f"xm{index} {node} vdd vdd vdd sg13_lv_pmos w=1u l=1u" for index, node in enumerate(
+        f"x{block}{side}_{name}" for block, name in (("boot", "pulldown_mid"), ("bot", "son_mid"),
+                                                    ("bot", "early_mid"), ("bot", "late_mid"))
+        for side in "pn")]
+    path = tmp_path / "cells.spice"
+    path.write_text(text + header + "\n" + "\n".join(devices) + "\n.ends vitsar_sampler\n")
+    return str(path)
+
+
 def test_deck_gets_header_cells_and_fixture(tmp_path):
-    text = converter_deck.deck_text("benches/ramp.sp", "h.spice", "c.spice")
+    cells = extracted_cells(tmp_path)
+    text = converter_deck.deck_text("benches/ramp.sp", "h.spice", cells)
     lines = text.splitlines()
     assert lines[0].startswith("Vitsar ramp")
-    assert lines[1:3] == [".include h.spice", ".include c.spice"]
+    assert lines[1:3] == [".include h.spice", f".include {cells}"]
     assert converter_deck.FIXTURE not in lines
+    assert ".include spice/vitsar_sampler.spice" not in lines
+    assert ".include spice/vitsar_analog.spice" in lines
     assert any(line.startswith("rsolver_son_p xdut.xsampler.xbotp_son_mid") for line in lines)
     twice = tmp_path / "twice.sp"
     twice.write_text("title\n" + converter_deck.FIXTURE + "\n" + converter_deck.FIXTURE + "\n")
     with pytest.raises(WaveError):
-        converter_deck.deck_text(str(twice), "h.spice", "c.spice")
+        converter_deck.deck_text(str(twice), "h.spice", cells)
+
+
+def test_shunt_on_a_missing_node_fails(tmp_path):
+    cells = tmp_path / "renamed.spice"
+    cells.write_text(open(extracted_cells(tmp_path)).read().replace("xbotp_son_mid", "xbotp_son_middle"))
+    with pytest.raises(WaveError):
+        converter_deck.deck_text("benches/ramp.sp", "h.spice", str(cells))
