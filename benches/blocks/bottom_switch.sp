@@ -18,7 +18,7 @@ vcm_held vcm_held 0 0.5
 * ONE SIDE WITH ITS DRIVER
 * Every net that a device of the switch or its driver sees is copied into this
 * subcircuit, so the device voltages can be read the same way on every side.
-.subckt side plate common sample_in settle_in track_in enable_in supply
+.subckt side plate common sample_in settle_in track_in enable_in supply input_source
 vlink_cm cm common 0
 vlink_sample sample sample_in 0
 vlink_settle settle settle_in 0
@@ -27,11 +27,11 @@ vlink_enable en enable_in 0
 vlink_vdd vdd supply 0
 xdriver sample settle track on onb se seb tk tkb vdd 0 vitsar_switch_driver
 xsw x cm cm on onb se seb en vdd 0 vitsar_bottom_switch
-c_array plate x 3.7p
-c_wire x 0 0.5p
-* TK and TKB carry the gate load of the bootstrapped switch
-c_track tk 0 2f
-c_track_b tkb 0 2f
+xcdac x plate plate plate plate plate plate plate plate plate plate plate 0 vitsar_cdac
+* The input switch is the load on TK and TKB. Its plates sit on its own input, because the
+* plate source already stands for both the drivers and the track.
+rinput input_source input 1k
+xinput input tk tkb en input input input input input input input input input input input vdd 0 vitsar_bootstrap
 .ends
 
 * X HELD BY A SOURCE, WITH A COPY OF EACH PATH ON THE SAME NETS
@@ -74,8 +74,9 @@ vsettle_late settle_late 0 pwl(0 0 3800n 0 3800.1n {vdd} 4700n {vdd} 4700.1n 0)
 venable_fall enable_fall 0 pwl(0 {vdd} 4000n {vdd} 4000.1n 0)
 
 * PLATES
-* X steps 0.45 V away from VCM at cycle 14 and jumps 0.5 V further the same
-* way at cycle 0, through the array's 3.7 pF of 4.2 pF on X.
+* All plates of the array move together. X steps 0.45 V away from VCM at
+* cycle 14 and jumps 0.5 V further the same way at cycle 0, through the
+* array's 3.7 pF of 4.2 pF on X.
 .param step14 = {0.45 * 4.2 / 3.7}
 .param step0 = {0.5 * 4.2 / 3.7}
 vplate_up plate_up 0 pwl(0 0.5 300n 0.5 302n {0.5 + step14} 3300n {0.5 + step14} 3302n {0.5 + step14 + step0})
@@ -84,10 +85,11 @@ vplate_up_drop plate_up_drop 0 pwl(0 0.5 300n 0.5 302n {0.5 + step14} 3300n {0.5
 vplate_down_drop plate_down_drop 0 pwl(0 0.5 300n 0.5 302n {0.5 - step14} 3300n {0.5 - step14} 3302n {0.5 - step14 - step0} 4300n {0.5 - step14 - step0} 4302n {0.5 - step14 - step0 - step14})
 
 * SIDES
-xabove plate_up vcm sample settle track enable vdd side
-xbelow plate_down vcm sample settle track enable vdd side
-xdrop_above plate_up_drop vcm sample_reset settle_late track enable_fall vdd side
-xdrop_below plate_down_drop vcm sample_reset settle_late track enable_fall vdd side
+vinput input_source 0 0.5
+xabove plate_up vcm sample settle track enable vdd input_source side
+xbelow plate_down vcm sample settle track enable vdd input_source side
+xdrop_above plate_up_drop vcm sample_reset settle_late track enable_fall vdd input_source side
+xdrop_below plate_down_drop vcm sample_reset settle_late track enable_fall vdd input_source side
 
 * HELD X AT 0.05 V AND 0.95 V, AWAKE AND OPEN
 vheld_low level_low 0 0.05
