@@ -20,31 +20,17 @@ vtrack track 0 pwl(0 0 2000n 0 2000.1n {vdd} 3000n {vdd} 3000.1n 0 12000n 0 1200
 vsample sample 0 pwl(0 0 1500n 0 1500.1n {vdd} 2750n {vdd} 2750.1n 0 11500n 0 11500.1n {vdd} 12750n {vdd} 12750.1n 0 21500n 0 21500.1n {vdd} 22750n {vdd} 22750.1n 0 31500n 0 31500.1n {vdd} 32750n {vdd} 32750.1n 0 45500n 0 45500.1n {vdd} 46750n {vdd} 46750.1n 0)
 venable enable 0 pwl(0 {vdd} 35u {vdd} 35.0001u 0 45u 0 45.0001u {vdd})
 
+* settle is high through the last 500 ns before each sampling edge, as in cycle 1
+vsettle settle 0 pwl(0 0 2250n 0 2250.1n {vdd} 2750n {vdd} 2750.1n 0 12250n 0 12250.1n {vdd} 12750n {vdd} 12750.1n 0 22250n 0 22250.1n {vdd} 22750n {vdd} 22750.1n 0 32250n 0 32250.1n {vdd} 32750n {vdd} 32750.1n 0 46250n 0 46250.1n {vdd} 46750n {vdd} 46750.1n 0)
+
 * SAMPLER, ONE SIDE
-vsettle settle 0 0
 xdriver sample settle track on onb se seb tk tkb vdd vss vitsar_switch_driver
-* X is held at VCM by a plain resistor here. The bench steps the plates by a
-* full 1.05 V at track start, which the converter never does (its plates start
-* from the midscale pattern), and the bottom-plate switch has its own bench.
-* A bottom-plate switch with its X on VCM still loads the driver.
-rhold xt vcm 2k
-xload xload vcm vcm on onb se seb enable vdd vss vitsar_bottom_switch
-rload xload vcm 1
+* The bottom-plate switch holds X at VCM from the same driver, as in the sampler core.
+xbottom xt vcm vcm on onb se seb enable vdd vss vitsar_bottom_switch
 xboot vin tk tkb enable pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld vdd vss vitsar_bootstrap
 
-* CDAC PLATES, ONE CAP_CMIM EACH WITH THE PLATE'S AREA
-xc9 pl9 xt cap_cmim w=33.9411u l=33.9411u m=1
-xc8 pl8 xt cap_cmim w=24.0000u l=24.0000u m=1
-xc7 pl7 xt cap_cmim w=16.9706u l=16.9706u m=1
-xc6 pl6 xt cap_cmim w=12.0000u l=12.0000u m=1
-xc5 pl5 xt cap_cmim w=8.4853u l=8.4853u m=1
-xc4 pl4 xt cap_cmim w=6.0000u l=6.0000u m=1
-xc3 pl3 xt cap_cmim w=4.2426u l=4.2426u m=1
-xc2 pl2 xt cap_cmim w=3.0000u l=3.0000u m=1
-xc1 pl1 xt cap_cmim w=2.1213u l=2.1213u m=1
-xc0 pl0 xt cap_cmim w=1.5000u l=1.5000u m=1
-xcd pld xt cap_cmim w=1.5u l=1.5u m=1
-rtop xt vcm 3k
+* CDAC
+xcdac xt pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld vss vitsar_cdac
 
 .save i(vsupply) v(enable) v(on) v(onb) v(pl0) v(pl1) v(pl2) v(pl3) v(pl4) v(pl5) v(pl6) v(pl7)
 .save v(pl8) v(pl9) v(pld) v(sample) v(tk) v(tkb) v(track) v(vcm) v(vdd) v(vin) v(vin_src) v(vss)
