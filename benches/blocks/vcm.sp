@@ -21,20 +21,25 @@ Xcdac_n xn 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
 
 * CYCLE 19 KICK
 * From 30 us X is held 0.45 V above and 0.4 V below midscale, so the pair also
-* carries a 25 mV common-mode step. At 40 us both sides are tied to VCM through
-* bottom-plate switch stand-ins that differ by a factor of two. They stay closed in
-* sleep, as the plain path does, so X falls to VSS with VCM.
+* carries a 25 mV common-mode step. Each side is held by a bottom-plate switch
+* fed from a hold source, and at 40 us it is tied to VCM and VB by its own
+* bottom-plate switch, as in the sampler core. The tie switches stay closed in
+* sleep, as the sequencer's reset state leaves them, so X falls with VCM.
+Vsupply_switch vdd_switch_src 0 {vdd}
+Rsupply_switch vdd_switch_src vdd_switch 1
 Vhold_p hold_p 0 0.95
 Vhold_n hold_n 0 0.10
-Shold_p hold_p xp release 0 hold_switch
-Shold_n hold_n xn release 0 hold_switch
-Vrelease release 0 pwl(0 0 30u 0 30.0001u 1 39.995u 1 39.9951u 0)
-Stie_p xp vcm tie 0 tie_p
-Stie_n xn vcm tie 0 tie_n
-Vtie tie 0 pwl(0 0 40u 0 40.0001u 1)
-.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
-.model tie_p sw vt=0.5 vh=0.1 ron=20k roff=1e15
-.model tie_n sw vt=0.5 vh=0.1 ron=40k roff=1e15
+Vrelease release 0 pwl(0 0 30u 0 30.0001u {vdd} 39.995u {vdd} 39.9951u 0)
+Vtie tie 0 pwl(0 0 40u 0 40.0001u {vdd})
+Vopen open 0 0
+Xhold_driver_p release open open hon_p honb_p hse_p hseb_p htk_p htkb_p vdd_switch 0 vitsar_switch_driver
+Xhold_driver_n release open open hon_n honb_n hse_n hseb_n htk_n htkb_n vdd_switch 0 vitsar_switch_driver
+Xhold_p xp hold_p hold_p hon_p honb_p hse_p hseb_p vdd_switch vdd_switch 0 vitsar_bottom_switch
+Xhold_n xn hold_n hold_n hon_n honb_n hse_n hseb_n vdd_switch vdd_switch 0 vitsar_bottom_switch
+Xtie_driver_p tie open open ton_p tonb_p tse_p tseb_p ttk_p ttkb_p vdd_switch 0 vitsar_switch_driver
+Xtie_driver_n tie open open ton_n tonb_n tse_n tseb_n ttk_n ttkb_n vdd_switch 0 vitsar_switch_driver
+Xtie_p xp vcm vb ton_p tonb_p tse_p tseb_p en vdd_switch 0 vitsar_bottom_switch
+Xtie_n xn vcm vb ton_n tonb_n tse_n tseb_n en vdd_switch 0 vitsar_bottom_switch
 
 .control
 save v(en) v(vcm) v(vb) v(xp) v(xn) v(vdd) v(vref) v(vdd_src) v(vref_src)
