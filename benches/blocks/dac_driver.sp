@@ -33,8 +33,8 @@ Vx x 0 0.5
 
 * N-SIDE DRIVER ON DB, OWN SUPPLIES
 Xnext db db_next de pn vref_aux vdd_aux 0 vitsar_dac_driver
-Xload_n pn 0 cap_cmim w=33.94u l=33.94u
-Xwire_n pn 0 cparasitic c=133f
+Xcdac_n xn pn 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
+Vxn xn 0 0.5
 
 * RELEASED DRIVERS WITH THEIR PLATES HELD
 Xleak_lo 0 dl_lo 0 pl_lo vref_aux vdd_aux 0 vitsar_dac_driver
@@ -43,6 +43,12 @@ Xleak_hi 0 dl_hi 0 pl_hi vref_aux vdd_aux 0 vitsar_dac_driver
 Vhold_lo pl_lo 0 0.05
 Vhold_mid pl_mid 0 0.5
 Vhold_hi pl_hi 0 0.95
+
+* X NEIGHBOURS OF THE WHOLE ARRAYS
+* The comparator waits with its strobe low and the bottom-plate switch is open, as in
+* the SAR steps. The array already carries the top plate's wire load.
+Vcm vcm_src 0 0.5
+Rcm vcm_src vcm 100
 
 * WHOLE ARRAY ON A FLOATING X
 * Every plate starts released at 0.95 V, as after a +0.9 FS track, and the
@@ -62,7 +68,9 @@ Xa1 0 da1 de_array a1 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.00390625
 Xa0 0 da0 de_array a0 vref_aux vdd_aux 0 vitsar_dac_driver scale=0.00195312
 Xad 0 dad de_array ad vref_aux vdd_aux 0 vitsar_dac_driver scale=0.00195312
 Xarray xa a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 ad 0 vitsar_cdac
-Xwire_xa xa 0 cparasitic c=500f
+Xcompare_a xa vcm 0 compare_ap compare_an vdd_aux 0 vitsar_comparator
+Xswitch_driver_a 0 0 0 on_a onb_a se_a seb_a tk_a tkb_a vdd_aux 0 vitsar_switch_driver
+Xswitch_a xa vcm vcm on_a onb_a se_a seb_a vdd_aux vdd_aux 0 vitsar_bottom_switch
 Rbias_xa xa 0 1t
 .ic v(xa)=0.5 v(a9)=0.95 v(a8)=0.95 v(a7)=0.95 v(a6)=0.95 v(a5)=0.95 v(a4)=0.95 v(a3)=0.95
 + v(a2)=0.95 v(a1)=0.95 v(a0)=0.95 v(ad)=0.95
@@ -93,7 +101,9 @@ Xb1 0 db1 de_steps b1 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.00390625
 Xb0 0 db0 de_steps b0 vref_steps vdd_steps 0 vitsar_dac_driver scale=0.00195312
 Xbd 0 dbd de_steps bd vref_steps vdd_steps 0 vitsar_dac_driver scale=0.00195312
 Xsteps xb b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 vitsar_cdac
-Xwire_xb xb 0 cparasitic c=500f
+Xcompare_b xb vcm 0 compare_bp compare_bn vdd_steps 0 vitsar_comparator
+Xswitch_driver_b 0 0 0 on_b onb_b se_b seb_b tk_b tkb_b vdd_steps 0 vitsar_switch_driver
+Xswitch_b xb vcm vcm on_b onb_b se_b seb_b vdd_steps vdd_steps 0 vitsar_bottom_switch
 Rbias_xb xb 0 1t
 .ic v(xb)=0.45 v(b9)=0 v(b8)=0 v(b7)=0 v(b6)=0 v(b5)=0 v(b4)=0 v(b3)=0
 + v(b2)=0 v(b1)=0 v(b0)=0 v(bd)=0
