@@ -2,6 +2,11 @@ vitsar_enable_delay falling and rising delays, sleep current and overstress
 
 * tighter than the converter runs, for edge peaks
 .options method=gear reltol=1e-4
+* The RC node of the delay line sits behind about 0.9 MOhm of rhigh. A voltage
+* tolerance of 1e-4 there leaves up to about 100 pA of error in the sleep current,
+* and it read 105 pA instead of 64 pA once the real loads were added, so the
+* tolerance is tightened.
+.options reltol=1e-6
 
 * SUPPLY
 Vsupply vdd_src 0 {vdd}
@@ -14,9 +19,44 @@ Ven en 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0 11000n 0 11000.1n {vdd} 14000n {vdd} 
 + 14200n 0 14200.1n {vdd} 15000n {vdd} 15000.1n 0)
 
 * DEVICE UNDER TEST
-* The load stands for the enable_late inputs of 22 drivers and the bootstrap cells.
 Xdut en el vdd 0 vitsar_enable_delay
-Cload el 0 20f
+
+* ENABLE_LATE LOADS
+* The sampler core's two input switches and two bottom-plate switches, the VCM
+* divider and the sequencer's flops, on their own supply so that the sleep
+* current stays the delay line's. The switch drivers hold the reset state.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Vsupply_load vdd_load_src 0 {vdd}
+Rsupply_load vdd_load_src vdd_load 1
+Vreference vref_src 0 {vref}
+Rreference vref_src vref 100
+Vinput input_src 0 0.5
+Rinput_p input_src input_p 1k
+Rinput_n input_src input_n 1k
+Vlow low 0 0
+Xvcm vref el vcm vb vdd_load 0 vitsar_vcm
+Xdriver_p vdd_load low low on_p onb_p se_p seb_p tk_p tkb_p vdd_load 0 vitsar_switch_driver
+Xdriver_n vdd_load low low on_n onb_n se_n seb_n tk_n tkb_n vdd_load 0 vitsar_switch_driver
+Xbottom_p x_p vcm vb on_p onb_p se_p seb_p el vdd_load 0 vitsar_bottom_switch
+Xbottom_n x_n vcm vb on_n onb_n se_n seb_n el vdd_load 0 vitsar_bottom_switch
+* the plates of each input switch sit on its input, since only its enable input matters here
+Xinput_p input_p tk_p tkb_p el input_p input_p input_p input_p input_p input_p input_p input_p
++ input_p input_p input_p vdd_load 0 vitsar_bootstrap
+Xinput_n input_n tk_n tkb_n el input_n input_n input_n input_n input_n input_n input_n input_n
++ input_n input_n input_n vdd_load 0 vitsar_bootstrap
+* enable_late clears or sets twelve flops (midscale, dac_enable and the ten SAR bits), taken unbuffered
+Xflop0 q0 qb0 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop1 q1 qb1 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop2 q2 qb2 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop3 q3 qb3 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop4 q4 qb4 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop5 q5 qb5 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop6 q6 qb6 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop7 q7 qb7 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop8 q8 qb8 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop9 q9 qb9 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop10 q10 qb10 low low el vdd_load 0 sg13g2_dfrbp_1
+Xflop11 q11 qb11 low low el vdd_load 0 sg13g2_dfrbp_1
 
 .control
 save v(en) v(el) v(vdd) i(Vsupply) v(xdut.nb) v(xdut.rc) v(xdut.sn) v(xdut.sp) v(xdut.y) v(xdut.yb)
