@@ -283,6 +283,19 @@ Comparator
   of the 0.5 LSB cases rose from 6.5 to 7.7 ns at tt (11.9 ns at slow), and
   the energy per decision from 0.137 to 0.184 pJ at tt. In the enable
   bench at tt the comparator is no longer the worst instance.
+- Fourth cut, not fixed. With the D inputs of the sequencer's flops
+  (sg13g2_dfrbp_1) on its outputs in place of 10 fF, the comparator bench
+  reads 41.9, 73.6 and 45.6 mV over VDD at tt, slow and fast, against
+  33.1, 39.3 and 32.3 mV before. The worst pair is now an output against
+  VDD. The output that falls at a decision undershoots VSS near its half
+  supply crossing, 3.4 ns after the strobe rise in the full-scale copy at
+  slow. A run of that copy alone at slow read 93 mV with the outputs
+  unloaded, 72 mV with the flops and 28 mV with 10 fF, and 74 mV with a
+  10 ps maximum step, so the step size is not the cause. A flop input is
+  two gates of 0.42 um, much less than the 10 fF the bench assumed. This
+  fits the 97.7 mV on compare_n in the enable bench at slow, where the
+  outputs see only the logic bridge. The comparator misses the 50 mV limit
+  at slow in its own bench.
 
 VCM divider
 -----------

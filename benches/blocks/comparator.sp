@@ -3,6 +3,9 @@ vitsar_comparator decisions, speed, energy, kickback and device voltages
 * tighter than the converter runs, for edge peaks
 .options method=gear reltol=1e-4
 
+* kit standard cells, included as the kit's own testbenches do
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
 * SUPPLY AND STROBE
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
@@ -10,6 +13,13 @@ vsupk vddk_src 0 {vdd}
 rsupk vddk_src vddk 1
 vstb strobe 0 pulse(0 {vdd} 500n 100p 100p 249.9n 500n)
 vstbk strobek 0 pulse(0 {vdd} 500n 100p 100p 249.9n 500n)
+
+* SEQUENCER SUPPLY AND CLOCK
+* The SAR flops take the decision on the falling clock edge, which ends the strobe. The kit
+* flop is rising-edge, so its clock is the inverse of the strobe.
+vlogic vdd_logic_src 0 {vdd}
+rlogic vdd_logic_src vdd_logic 1
+vclock clock 0 pulse({vdd} 0 500n 100p 100p 249.9n 500n)
 
 * INPUTS
 * One value per strobe cycle, changed on the previous strobe fall. Cycle 0 presets the
@@ -32,30 +42,60 @@ vinn src_n 0 pwl(0 0.51 750n 0.51 751n 0.45951 1250n 0.45951 1251n 0.46049 1750n
 + 11751n 0.49 12250n 0.49 12251n 0.54049)
 rinp src_p inp 10k
 rinn src_n inn 10k
-cinp inp 0 3.7p
-cinn inn 0 3.7p
+
+* CDAC ON EACH INPUT
+* Every plate is on ground, as its driver holds it through a decision.
+xcdac_p inp 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
+xcdac_n inn 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
 
 * COMPARATOR ON THE SOURCE
 xdut inp inn strobe cmp_p cmp_n vdd 0 vitsar_comparator
-cload_p cmp_p 0 10f
-cload_n cmp_n 0 10f
+
+* SEQUENCER FLOPS ON THE OUTPUTS
+* One D input on each output, the register bit that takes the decision.
+xflop_p flop_p flop_pb clock cmp_p vdd_logic vdd_logic 0 sg13g2_dfrbp_1
+xflop_n flop_n flop_nb clock cmp_n vdd_logic vdd_logic 0 sg13g2_dfrbp_1
 
 * COMPARATOR ON FLOATING INPUTS
-* The switches open 20 ns before every even strobe from cycle 2 on and close 20 ns before
-* the next strobe, so the top plates float through a whole decision as in the converter.
-vhold hold 0 pwl(0 1 1480n 1 1481n 0 1980n 0 1981n 1 2480n 1 2481n 0 2980n 0 2981n 1
-+ 3480n 1 3481n 0 3980n 0 3981n 1 4480n 1 4481n 0 4980n 0 4981n 1 5480n 1 5481n 0 5980n 0
-+ 5981n 1 6480n 1 6481n 0 6980n 0 6981n 1 7480n 1 7481n 0 7980n 0 7981n 1 8480n 1 8481n 0
-+ 8980n 0 8981n 1 9480n 1 9481n 0 9980n 0 9981n 1 10480n 1 10481n 0 10980n 0 10981n 1
-+ 11480n 1 11481n 0 11980n 0 11981n 1 12480n 1 12481n 0 12980n 0 12981n 1)
-skp src_p kp hold 0 hold_switch
-skn src_n kn hold 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e16
-ckp kp 0 3.7p
-ckn kn 0 3.7p
+* Each input is a CDAC top plate tied to its source by a bottom-plate switch and its driver,
+* with sample and settle together. The switches open 20 ns before every even strobe from
+* cycle 2 on and close 20 ns before the next strobe, so the top plates float through a whole
+* decision as in the converter.
+* The switch needs about 400 ns to bring X within 0.1 mV, so this copy has its own sources.
+* They carry the odd cycle's value 10 mV further out, so that the latch still decides the
+* other sign 20 ns after the switch closes, and take the even cycle's value 20 ns after the
+* odd strobe.
+vkinp src_kp 0 pwl(0 0.41 750n 0.41 751n 0.47049 1020n 0.47049 1021n 0.45951 1750n 0.45951 1751n 0.47049
++ 2020n 0.47049 2021n 0.45951 2750n 0.45951 2751n 0.48 3020n 0.48 3021n 0.45951 3750n 0.45951
++ 3751n 0.52 4020n 0.52 4021n 0.45951 4750n 0.45951 4751n 0.44 5020n 0.44 5021n 0.46049
++ 5750n 0.46049 5751n 0.4 6020n 0.4 6021n 0.46049 6750n 0.46049 6751n 0.52951 7020n 0.52951
++ 7021n 0.54049 7750n 0.54049 7751n 0.52951 8020n 0.52951 8021n 0.54049 8750n 0.54049
++ 8751n 0.52 9020n 0.52 9021n 0.54049 9750n 0.54049 9751n 0.48 10020n 0.48 10021n 0.54049
++ 10750n 0.54049 10751n 0.56 11020n 0.56 11021n 0.53951 11750n 0.53951 11751n 0.6 12020n 0.6
++ 12021n 0.53951)
+vkinn src_kn 0 pwl(0 0.51 750n 0.51 751n 0.44951 1020n 0.44951 1021n 0.46049 1750n 0.46049 1751n 0.44951
++ 2020n 0.44951 2021n 0.46049 2750n 0.46049 2751n 0.44 3020n 0.44 3021n 0.46049 3750n 0.46049
++ 3751n 0.4 4020n 0.4 4021n 0.46049 4750n 0.46049 4751n 0.48 5020n 0.48 5021n 0.45951
++ 5750n 0.45951 5751n 0.52 6020n 0.52 6021n 0.45951 6750n 0.45951 6751n 0.55049 7020n 0.55049
++ 7021n 0.53951 7750n 0.53951 7751n 0.55049 8020n 0.55049 8021n 0.53951 8750n 0.53951
++ 8751n 0.56 9020n 0.56 9021n 0.53951 9750n 0.53951 9751n 0.6 10020n 0.6 10021n 0.53951
++ 10750n 0.53951 10751n 0.52 11020n 0.52 11021n 0.54049 11750n 0.54049 11751n 0.48 12020n 0.48
++ 12021n 0.54049)
+vhold hold 0 pwl(0 {vdd} 1480n {vdd} 1481n 0 1980n 0 1981n {vdd} 2480n {vdd} 2481n 0 2980n 0 2981n {vdd}
++ 3480n {vdd} 3481n 0 3980n 0 3981n {vdd} 4480n {vdd} 4481n 0 4980n 0 4981n {vdd} 5480n {vdd} 5481n 0 5980n 0
++ 5981n {vdd} 6480n {vdd} 6481n 0 6980n 0 6981n {vdd} 7480n {vdd} 7481n 0 7980n 0 7981n {vdd} 8480n {vdd} 8481n 0
++ 8980n 0 8981n {vdd} 9480n {vdd} 9481n 0 9980n 0 9981n {vdd} 10480n {vdd} 10481n 0 10980n 0 10981n {vdd}
++ 11480n {vdd} 11481n 0 11980n 0 11981n {vdd} 12480n {vdd} 12481n 0 12980n 0 12981n {vdd})
+vopen open 0 0
+xswitch_driver_p hold hold open on_p onb_p se_p seb_p tk_p tkb_p vddk 0 vitsar_switch_driver
+xswitch_driver_n hold hold open on_n onb_n se_n seb_n tk_n tkb_n vddk 0 vitsar_switch_driver
+xswitch_p kp src_kp src_kp on_p onb_p se_p seb_p vddk vddk 0 vitsar_bottom_switch
+xswitch_n kn src_kn src_kn on_n onb_n se_n seb_n vddk vddk 0 vitsar_bottom_switch
+xcdac_kp kp 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
+xcdac_kn kn 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
 xkick kp kn strobek kcmp_p kcmp_n vddk 0 vitsar_comparator
-ckload_p kcmp_p 0 10f
-ckload_n kcmp_n 0 10f
+xkflop_p kflop_p kflop_pb clock kcmp_p vdd_logic vdd_logic 0 sg13g2_dfrbp_1
+xkflop_n kflop_n kflop_nb clock kcmp_n vdd_logic vdd_logic 0 sg13g2_dfrbp_1
 
 * COMPARATOR AT FULL-SCALE INPUTS
 * In the SAR steps of a full-scale conversion the top plates sit near 0.05 V and 0.93 V, so
@@ -79,11 +119,11 @@ vwinn src_wn 0 pwl(0 0.93 751n 0.93 752n 0.05 1251n 0.05 1252n 0.93 1751n 0.93 1
 + 11752n 0.05 12251n 0.05 12252n 0.93 12751n 0.93 12752n 0.05)
 rwinp src_wp winp 10k
 rwinn src_wn winn 10k
-cwinp winp 0 3.7p
-cwinn winn 0 3.7p
+xcdac_wp winp 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
+xcdac_wn winn 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
 xwide winp winn strobe wcmp_p wcmp_n vddw 0 vitsar_comparator
-cwload_p wcmp_p 0 10f
-cwload_n wcmp_n 0 10f
+xwflop_p wflop_p wflop_pb clock wcmp_p vdd_logic vdd_logic 0 sg13g2_dfrbp_1
+xwflop_n wflop_n wflop_nb clock wcmp_n vdd_logic vdd_logic 0 sg13g2_dfrbp_1
 
 * Gear's default truncation tolerance lets a 0.5 LSB decision flip during regeneration
 * with nanosecond steps, so the step control is tightened instead of the step.
