@@ -213,7 +213,9 @@ let supply = v(vdd)[0]
 if supply < 1.25
   quit
 end
-option gmin=1e-15 abstol=1e-15
+* The arrays on the other sides leave nodes that this operating point cannot
+* solve, so every node also gets 1 POhm, below a femtoampere on a held X.
+option gmin=1e-15 abstol=1e-15 rshunt=1e15
 op
 let total_low = i(v.xheld_low.vsense)
 let total_high = i(v.xheld_high.vsense)

@@ -4,6 +4,10 @@ vitsar_vcm wake, kick and sleep
 .options method=gear reltol=1e-4
 
 .option gmin=1e-15 abstol=1e-15
+* With enable low the bottom-plate switches leave nodes that the operating point
+* at slow cannot solve under this gmin, so every node gets 10 TOhm. That adds
+* less than 1 pA to the sleep currents.
+.options rshunt=1e13
 
 * SUPPLIES
 Vsupply vdd_src 0 {vdd}
