@@ -69,10 +69,7 @@ def main():
         print(f"{figure} = {found[figure.lower()]:.6g}")
 
     if args.ramp:
-        # a stopped first run leaves its ramp.txt in the retry folder
-        retry = os.path.join(folder, "retry", "ramp.txt")
-        source = retry if os.path.exists(retry) else os.path.join(folder, "ramp.txt")
-        error, codes, wanted = ramp.ramp_error(read_wrdata(source), vdd, args.ramp)
+        error, codes, wanted = ramp.ramp_error(read_wrdata(os.path.join(folder, "ramp.txt")), vdd, args.ramp)
         print("codes read: " + " ".join(map(str, codes)))
         print("codes expected: " + " ".join(map(str, wanted)))
         print(f"error_lsb = {error}")

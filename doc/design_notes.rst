@@ -553,9 +553,16 @@ Sleep operating point and solver settings
   1000 stopped 1 of 18 each. chgtol at 1e-15 or 1e-16 stopped none of 35
   and of 30, at 1.3 and 1.65 times the time. vntol at 1e-5 (default 1e-6)
   stopped 1 of 72, at no cost in time. The fixture takes vntol 1e-5, and
-  the bench scripts make a stopped run once more with chgtol 1e-16 in a
-  retry folder and say so in their output, so a stop costs one run at
-  about twice the time instead of the row.
+  the bench scripts make a stopped run once more at once with chgtol 1e-16
+  and say so in their output, so a stop costs one run at about twice the
+  time instead of the row.
+- In the first clean-clone CI run with these settings two of the 30
+  converter runs stopped and were made again: the supply bench's quiet run
+  at slow at 26.5 us, in the middle of a conversion, and its 20 ns train
+  run at tt at 2.19 us, at the wake. The supply bench then read the codes
+  of the stopped runs instead of their repeats, and both corners failed.
+  The repeat now runs in the same folder, and the stopped run's deck and
+  log are renamed beside it.
 
 Droop reading
 -------------

@@ -3,6 +3,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 from .waves import WaveError
 
@@ -106,6 +107,7 @@ def finish(started, timeout):
 # with a tighter charge tolerance, which ran every stopped deck through.
 STOP = "timestep too small"
 RETRY_OPTIONS = ".options chgtol=1e-16"
+POLL_SECONDS = 1.0
 
 
 def with_options(deck_text, options):
@@ -131,44 +133,46 @@ def run_all(jobs, timeout, parallel=None):
     """Run (folder, deck name, deck text) jobs side by side, at most `parallel` at a time.
 
     Returns the logs in the order of the jobs. A run that stops with 'timestep
-    too small' is made once more in its folder's retry folder with
-    RETRY_OPTIONS, and says so on stdout. Any other failure, or a second stop,
-    raises and stops the partners.
+    too small' is made once more at once in the same folder, with
+    RETRY_OPTIONS, and says so on stdout; its deck and log are kept as
+    *.stopped.sp and *.stopped.log. Any other failure, a second stop or
+    a run past `timeout` seconds raises and stops the partners.
     """
     jobs = list(jobs)
-    logs = _run_group(jobs, timeout, parallel, retry=True)
-    again = [index for index, log in enumerate(logs) if log is None]
-    if again:
-        retried = [(os.path.join(jobs[index][0], "retry"), jobs[index][1],
-                    with_options(jobs[index][2], RETRY_OPTIONS)) for index in again]
-        for index, log in zip(again, _run_group(retried, timeout, parallel, retry=False)):
-            logs[index] = log
-    return logs
-
-
-def _run_group(jobs, timeout, parallel, retry):
     width = parallel or len(jobs) or 1
-    logs = []
-    for first in range(0, len(jobs), width):
-        started = []
-        try:
-            for folder, deck_name, deck_text in jobs[first:first + width]:
-                started.append(start(folder, deck_name, deck_text))
-            for run in started:
+    logs = [None] * len(jobs)
+    waiting = [(index, job, True) for index, job in enumerate(jobs)]
+    running = {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < width:
+                index, job, may_retry = waiting.pop(0)
+                running[index] = (start(*job), job, may_retry, time.monotonic() + timeout)
+            ended = [index for index, (run, _job, _retry, deadline) in running.items()
+                     if run[0].poll() is not None or time.monotonic() > deadline]
+            if not ended:
+                time.sleep(POLL_SECONDS)
+                continue
+            for index in ended:
+                run, job, may_retry, deadline = running.pop(index)
                 try:
-                    logs.append(finish(run, timeout))
+                    logs[index] = finish(run, max(0.0, deadline - time.monotonic()))
                 except WaveError:
                     when = stopped_at(run[3])
-                    if not retry or when is None:
+                    if not may_retry or when is None:
                         raise
                     print(f"{run[2]}: {STOP} at {when:.6g} s, made again with {RETRY_OPTIONS}")
-                    logs.append(None)
-        finally:
-            for process, log, _path, _log_path in started:
-                if process.poll() is None:
-                    process.kill()
-                    process.wait()
-                log.close()
+                    for path in run[2:]:
+                        stem, suffix = os.path.splitext(path)
+                        os.replace(path, stem + ".stopped" + suffix)
+                    folder, deck_name, deck_text = job
+                    waiting.insert(0, (index, (folder, deck_name, with_options(deck_text, RETRY_OPTIONS)), False))
+    finally:
+        for process, log, _path, _log_path in (entry[0] for entry in running.values()):
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
     return logs
 
 

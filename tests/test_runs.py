@@ -55,6 +55,8 @@ def fake_runs(monkeypatch, outcomes):
     def start(folder, deck_name, deck_text):
         os.makedirs(folder, exist_ok=True)
         made.append((folder, deck_text))
+        with open(os.path.join(folder, deck_name), "w") as handle:
+            handle.write(deck_text)
         log_path = os.path.join(folder, "run.log")
         with open(log_path, "w") as handle:
             handle.write(outcomes[os.path.basename(folder)].pop(0))
@@ -73,16 +75,19 @@ def fake_runs(monkeypatch, outcomes):
 
 
 def test_stopped_run_is_made_again(tmp_path, monkeypatch, capsys):
-    made = fake_runs(monkeypatch, {"a": [STOP_LOG], "retry": ["x = 2\n"], "b": ["x = 1\n"]})
+    made = fake_runs(monkeypatch, {"a": [STOP_LOG, "x = 2\n"], "b": ["x = 1\n"]})
     logs = spice.run_all([(str(tmp_path / "a"), "a.sp", DECK), (str(tmp_path / "b"), "b.sp", DECK)], 10)
     assert logs == ["x = 2\n", "x = 1\n"]
-    assert made[-1][0] == str(tmp_path / "a" / "retry")
-    assert spice.RETRY_OPTIONS in made[-1][1]
+    assert made[-1][0] == str(tmp_path / "a")
+    assert spice.RETRY_OPTIONS in made[-1][1] and spice.RETRY_OPTIONS not in made[0][1]
+    assert (tmp_path / "a" / "run.stopped.log").read_text() == STOP_LOG
+    assert (tmp_path / "a" / "run.log").read_text() == "x = 2\n"
+    assert spice.RETRY_OPTIONS not in (tmp_path / "a" / "a.stopped.sp").read_text()
     assert "1.3427e-05" in capsys.readouterr().out
 
 
 def test_second_stop_and_other_failures_raise(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, {"a": [STOP_LOG], "retry": [STOP_LOG]})
+    fake_runs(monkeypatch, {"a": [STOP_LOG, STOP_LOG]})
     with pytest.raises(WaveError):
         spice.run_all([(str(tmp_path / "a"), "a.sp", DECK)], 10)
     made = fake_runs(monkeypatch, {"c": ["Error: no such vector xdut.xp\n"]})

@@ -55,7 +55,7 @@ bottom-plate switches) is drawn in Magic Tcl, mirrored about the P/N axis.
 | vitsar_enable_delay | xschem | delayed enable for the ordered power-down |
 | vitsar_comparator | xschem | StrongARM latch with SR latch |
 | vitsar_vcm | xschem | rhigh dividers for VCM and VB with an enable switch and decoupling |
-| vitsar_cdac | SPICE, typed out by `scripts/gen_cdac.py` | 1024 cap_cmim units per side |
+| vitsar_cdac | SPICE, typed out by `scripts/gen_cdac.py` | 1024 cap_cmim units per side; a per-plate form with the units' area and perimeter is what the benches simulate |
 | vitsar_sampler | SPICE, drawn by `layout/vitsar_sampler.tcl` | both bootstrapped switches and both bottom-plate switches |
 | vitsar_analog | SPICE | the analog top |
 | vitsar_seq | SystemVerilog | SAR register, conversion control, enable synchroniser |
@@ -88,77 +88,33 @@ layout rules). The last line of each gives the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which `make test` prints.
 
+## Converter runs
+
+Every whole-converter run co-simulates the sequencer in Icarus through
+d_cosim and starts from its operating point with EN low. The sequencer's
+reset-high lines (sample, dac_enable, dac9) leave the co-simulation wrapper
+inverted and are turned back by their bridges, so the operating point is
+the reset state that a long sleep leaves. The enable bench shows that no
+node moves from it in its first 5 us asleep. The solver settings of
+`benches/converter.inc` are given there with their measured causes:
+
+- a 10 ns maximum step in every transient, and a voltage tolerance of
+  10 uV, against stops at the enable delay's Schmitt trigger;
+- a pivot tolerance of 1e-21 for the cold, held nodes at the slow corner;
+- 1 TOhm on each of the eight middle nodes of the sampler's stacked off
+  paths, for the operating point at slow. No other node has a shunt, and
+  X has none.
+
+A run that still stops with 'timestep too small' is made once more at once
+with chgtol at 1e-16, and its bench says so in its output. The stopped
+run's deck and log stay beside it as `*.stopped.sp` and `*.stopped.log`.
+The CDAC is simulated in its per-plate form, which keeps each plate's
+capacitance within 0.02 % of its units. The design notes (Sleep operating
+point and solver settings) hold the measurements behind each choice.
+
 ## Results
 
-The figures below come from `signoff run signoff/vitsar.toml` on commit
-"Droop bench at reltol 1e-4" (the run that set this README, on 2026-12-25),
-which is what `make test` runs in CI. The ramp,
-power and droop benches simulate the extracted sampler core (capacitance
-only, from `make layout`) with the schematic blocks around it; the enable
-and supply benches simulate the schematic core. The sequencer is
-co-simulated in Icarus. No figure comes from the model yet.
-
-| Row | Limit | tt | slow | fast | Circuit | Status |
-|---|---|---|---|---|---|---|
-| conversion_tt | at most 1 LSB | 0 LSB | | | extracted core | met |
-| conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core | met, codes 6 to 1017 |
-| overstress | at most 50 mV | 91.5 mV | 96.4 mV | 87.1 mV | schematic core | missed, in `signoff/pending` (later figures below) |
-| wake | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | schematic core | met |
-| supply_steps | at most 1 LSB | 0 LSB | 0 LSB | no value | schematic core | at fast the run with the train at 45 ns stopped with 'timestep too small' in that run; a later single run at fast read 0 LSB, so the row left `signoff/pending` |
-| active_power | at most 10 uW | 3.14 uW | | | extracted core | met |
-| sleep_current | at most 50 nA | 7.81 nA | | | extracted core | met |
-| droop | at most 0.25 mV | | | 0.080 to 0.168 mV over ten samples | extracted core | met |
-| sndr, sfdr, model_agreement | | | | | | the model comes later |
-| logic_bench, reset_unknowns | | | | | | the sequencer's own benches come later |
-| flow_violations, setup_slack, hold_slack | | | | | | the OpenROAD flow comes later |
-
-The droop is the charge that reaches each array over the 9 us hold, divided
-by the array's capacitance at its top plate (3.81 pF at fast). The planted
-fault that draws the settle and helper paths as single long devices raises
-it to 1.08 to 1.30 mV, so the droop row catches it.
-
-The table above is from the run of commit "Droop bench at reltol 1e-4"; the
-circuits have changed since (`doc/design_notes.rst`, third cut). Single
-`signoff sim` runs on the later cells gave: the enable bench at tt 61.9 mV
-of overstress (worst instance the P-side bit 5 CDAC driver; the comparator
-is no longer the worst) and 0 LSB of wake error, on commit "Comparator:
-slower tail gate ..."; the supply bench at fast 0 LSB at both delays on the
-comparator of that commit. The CDAC driver was changed after that run (the small plates now
-fall at the MSB's rate) and was not run in the enable bench before CI.
-
-The drawn core is judged by `signoff run signoff/vitsar_sampler.toml`:
-DRC and LVS clean (KLayout and Netgen), extracted, 6007.9 um2
-(162.4 um x 37.0 um), no violation of the project's own LU.b and wide-metal
-rules (`measure/layout_rules.py`), and the planted missing-tie fault caught
-by those rules. A tile of 24 CDAC units passes DRC and LVS in the same run.
-
-![sampler core](doc/vitsar_sampler.png)
-
-From single `signoff sim` runs of the block benches on the later cells: the
-comparator's worst device sees 33.1, 39.3 and 32.3 mV over VDD at tt, slow
-and fast, with a third comparator whose inputs flip between 0.05 and 0.93 V
-(decision 7.7 ns at tt for 0.5 LSB, 0.184 pJ a decision); the bottom-plate
-switch's worst device sees 28.9 mV over VDD at tt; the CDAC driver at tt
-settles the MSB plate in 31.6 ns, holds a plate within 25.6 mV of its rail
-through two SAR steps at -1.0 FS, and its worst device sees 21.0 mV over
-VDD. `make crossings` ended SIGNOFF PASS on the cells of commit "Comparator, bootstrap
-and driver mended for the crossings" (`doc/crossings.rst`).
-
-`.ci/run` on a clean clone of commit "Pending list, README and review rows
-from the whole run" ended SIGNOFF OPEN for the converter (everything that
-failed was on the pending list) and SIGNOFF PASS for the drawn core, with the
-figures of the table. Its `make test` took 50.5 minutes on 8 cores, against
-the 30 minutes aimed at. A `.ci/run` on a clean clone of commit "Enable
-bench: 100 GOhm shunts, so that its operating point converges at slow" was
-started and had not finished when this text was written: pytest passed, the
-enable bench read 50.45, 97.74 and 58.11 mV of overstress at tt, slow and
-fast (CDAC drivers at tt and fast; at slow the comparator's output
-compare_n, 97.7 mV past a rail) and 0, 1 and 0 LSB of wake error; the ramp
-at fast read every code right; the ramp at tt and slow, the supply, power
-and droop runs were still going, so this commit has no CI verdict. The tighter charge tolerance of the converter
-fixture makes each converter run about 2.5 times slower (`signoff/pending`,
-ci_time). The supply train sweep was run at the slow corner alone
-(`doc/supply_sweep.rst`).
+«RESULTS»
 
 ## Documents
 
