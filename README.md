@@ -114,7 +114,82 @@ point and solver settings) hold the measurements behind each choice.
 
 ## Results
 
-«RESULTS»
+The figures below come from `.ci/run` on a clean clone of commit 070be77
+(2026-12-26), which ran `make test`: pytest (100 passed), then
+`signoff run` on both configurations. The converter ended SIGNOFF OPEN,
+with everything that failed on `signoff/pending`, and the drawn core
+SIGNOFF PASS. The ramp, power and droop benches simulate the extracted
+sampler core (capacitance only, from `make layout`) with the schematic
+blocks around it; the enable and supply benches simulate the schematic
+core (`signoff/pending`, schematic_core). The sequencer is co-simulated in
+Icarus. No figure comes from the model yet.
+
+| Row | Limit | tt | slow | fast | Circuit | Status |
+|---|---|---|---|---|---|---|
+| conversion_tt | at most 1 LSB | 0 LSB | | | extracted core | met |
+| conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core | met, codes 6 to 1017 |
+| overstress | at most 50 mV | 60.87 mV | 92.92 mV | 83.06 mV | schematic core | missed, in `signoff/pending` |
+| wake | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | schematic core | met |
+| supply_steps | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic core | met |
+| active_power | at most 10 uW | 3.19 uW | | | extracted core | met |
+| sleep_current | at most 50 nA | 9.19 nA | | | extracted core | met |
+| droop | at most 0.25 mV | | | 0.087 to 0.149 mV over ten samples | extracted core | met |
+| sndr, sfdr, model_agreement | | | | | | the model comes later |
+| logic_bench, reset_unknowns | | | | | | the sequencer's own benches come later |
+| flow_violations, setup_slack, hold_slack | | | | | | the OpenROAD flow comes later |
+
+The worst overstress is the comparator's output compare_n after the wake
+at slow, the P-side bottom-plate switch (hold_late against late_mid) in
+the power-down during track at fast, and the MSB CDAC driver in the
+power-down in cycle 8 at tt. Each enable case now starts from the sleep
+operating point, which moved the fast figure from 58.1 to 83.1 mV against
+the earlier bench that ran its cases one after another. The sleep current
+rose from 7.81 to 9.19 nA against the run of commit "Droop bench at reltol
+1e-4", with the solver shunts gone and the CDAC in its per-plate form;
+where the extra current flows was not measured. The planted fault that
+draws the settle and helper paths as single long devices still fails the
+droop row.
+
+The drawn core is judged by `signoff run signoff/vitsar_sampler.toml` in
+the same run: DRC and LVS clean (KLayout and Netgen), extracted, 6007.9 um2
+(162.4 um x 37.0 um), no violation of the project's own LU.b and wide-metal
+rules (`measure/layout_rules.py`), and the planted missing-tie fault caught
+by those rules. A tile of 24 CDAC units passes DRC and LVS in the same run.
+
+![sampler core](doc/vitsar_sampler.png)
+
+### Run time
+
+`make test` took 1628 s on 8 cores in that run, against the 30 minutes
+aimed at, and 200 CPU minutes in all (the `time` of `.ci/run`), against the
+150 aimed at (`signoff/pending`, ci_time). Each bench prints the CPU time
+of its ngspice runs, one thread each:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| ramp | 17.4 min | 18.5 min | 16.4 min |
+| enable (four cases side by side) | 16.2 min | 17.9 min | 15.8 min |
+| supply (three runs side by side) | 27.0 min, one run made again | 29.9 min, one run made again | 17.8 min |
+| power | 5.9 min | | |
+| droop (ten samples) | | | 8.9 min, 0.77 to 1.06 min a sample |
+
+The planted droop fault took 91 s of wall time, pytest 20 s, and the drawn
+core's configuration under a minute.
+
+### Block benches
+
+Each block bench loads its block with its next stage as the project builds
+it (the CDAC arrays, the real bottom-plate and input switches, the VCM
+divider, the kit's sg13g2_dfrbp_1 flops for the sequencer's inputs). From
+single `signoff sim` runs of the block benches with these loads (commit
+fecea03, schematic, CDAC in its unit form): the comparator's worst device sees 41.9, 73.6 and
+45.6 mV over VDD at tt, slow and fast (decision 7.6 ns at tt for 0.5 LSB,
+0.168 pJ a decision), so it misses its share of the overstress limit at
+slow; the bottom-plate switch's worst device sees 29.0 mV over VDD at tt;
+the CDAC driver settles the MSB plate in 31.6 ns at tt and its worst device
+sees 21.0 mV over VDD. `make crossings` ended SIGNOFF PASS on the cells of
+commit "Comparator, bootstrap and driver mended for the crossings"
+(`doc/crossings.rst`), before the block benches took their real loads.
 
 ## Documents
 
