@@ -189,11 +189,13 @@ slow; the bottom-plate switch's worst device sees 29.0 mV over VDD at tt;
 the CDAC driver settles the MSB plate in 31.6 ns at tt and its worst device
 sees 21.0 mV over VDD. `make crossings` ended SIGNOFF PASS on the cells of
 commit "Comparator, bootstrap and driver mended for the crossings"
-(`doc/crossings.rst`), before the block benches took their real loads.
+(Corner crossings, Results), before the block benches took their real loads.
 
 ## Documents
 
-- `doc/design_review.rst`: the review findings and repairs, and the run that covers each.
-- `doc/design_notes.rst`: design failures met, with cause and fix.
-- `doc/crossings.rst`: the block benches at the corner crossings (`make crossings`).
-- `doc/supply_sweep.rst`: the supply train at delays from the clock edge (`make supply-sweep`).
+| Document | File | Contents |
+|---|---|---|
+| Design review | `doc/design_review.rst` | the review findings and repairs, and the run that covers each |
+| Design notes | `doc/design_notes.rst` | design failures met, with cause and fix |
+| Corner crossings | `doc/crossings.rst` | the block benches at the corner crossings (`make crossings`) |
+| Supply train sweep | `doc/supply_sweep.rst` | the supply train at delays from the clock edge (`make supply-sweep`) |
