@@ -114,7 +114,7 @@ point and solver settings) hold the measurements behind each choice.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 070be77
+The figures below come from `.ci/run` on a clean clone of commit f4e68ad
 (2026-12-26), which ran `make test`: pytest (100 passed), then
 `signoff run` on both configurations. The converter ended SIGNOFF OPEN,
 with everything that failed on `signoff/pending`, and the drawn core
@@ -160,21 +160,22 @@ by those rules. A tile of 24 CDAC units passes DRC and LVS in the same run.
 
 ### Run time
 
-`make test` took 1628 s on 8 cores in that run, against the 30 minutes
-aimed at, and 200 CPU minutes in all (the `time` of `.ci/run`), against the
-150 aimed at (`signoff/pending`, ci_time). Each bench prints the CPU time
-of its ngspice runs, one thread each:
+`make test` took 1496 s on 8 cores in that run, against the 30 minutes
+aimed at, and 180 CPU minutes in all (the `time` of `.ci/run`), against the
+150 aimed at (`signoff/pending`, ci_time). The run of commit 070be77 gave
+the same figures in 1628 s and 200 CPU minutes. Each bench prints the CPU
+time of its ngspice runs, one thread each:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| ramp | 17.4 min | 18.5 min | 16.4 min |
-| enable (four cases side by side) | 16.2 min | 17.9 min | 15.8 min |
-| supply (three runs side by side) | 27.0 min, one run made again | 29.9 min, one run made again | 17.8 min |
-| power | 5.9 min | | |
-| droop (ten samples) | | | 8.9 min, 0.77 to 1.06 min a sample |
+| ramp | 15.3 min | 16.7 min | 14.8 min |
+| enable (four cases side by side) | 15.1 min | 16.6 min | 14.6 min |
+| supply (three runs side by side) | 24.1 min, one run made again | 26.4 min, one run made again | 15.6 min |
+| power | 5.1 min | | |
+| droop (ten samples) | | | 7.5 min, 0.73 to 0.79 min a sample |
 
-The planted droop fault took 91 s of wall time, pytest 20 s, and the drawn
-core's configuration under a minute.
+The planted droop fault, pytest and the drawn core's configuration took
+about two minutes of wall time together.
 
 ### Block benches
 
