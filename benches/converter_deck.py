@@ -44,9 +44,7 @@ def deck_text(path, header, cells):
     index = lines.index(FIXTURE)
     fixture = fixture_lines(cells)
     sources = [open(cells).read(), open(os.path.join(spice.ROOT, TOP)).read()]
-    stray = netlist.untouched(spice.solver_nodes(fixture), netlist.converter_devices(sources, fixture))
-    if stray:
-        raise WaveError("solver shunts on nodes that no device touches: " + " ".join(stray))
+    spice.check_solver_shunts(fixture, netlist.converter_devices(sources, fixture))
     body = lines[1:index] + fixture + lines[index + 1:]
     return "\n".join([lines[0], f".include {header}", f".include {cells}"] + body) + "\n"
 

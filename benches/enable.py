@@ -80,14 +80,15 @@ def deck(header, cells, fixture, title, sources, saved, stop, after):
     return "\n".join(lines) + "\n"
 
 
-def cases(header, cells, fixture, saved, scan):
+def cases(header, cells, fixture, probed, scan):
     """{name: deck text} of the wake case and the three power-down cases."""
+    saved = OUTPUTS + probed
     decks = {}
     for name, (rise, fall, value) in POWER_DOWNS.items():
         sources = [clock_source(), enable_source(rise, fall)] + input_sources([(0.0, value)])
         decks[name] = deck(header, cells, fixture, f"power-down in {name}", sources, saved,
                            fall + ASLEEP_AFTER, scan)
-    drift = sleep_drift_lines([node for node in saved if node not in OUTPUTS], WAKE)
+    drift = sleep_drift_lines(probed, WAKE)
     sources = [clock_source(), enable_source(WAKE)] + input_sources(WAKE_INPUTS)
     decks["wake"] = deck(header, cells, fixture, "wake", sources, saved, WAKE_STOP, scan + drift)
     return decks
@@ -134,14 +135,12 @@ def main():
     sources += [open(os.path.join(spice.ROOT, path)).read() for path in HIERARCHY]
     fixture = spice.converter_fixture(schematic_core=True)
     devices = netlist.converter_devices(sources, fixture)
-    stray = netlist.untouched(spice.solver_nodes(fixture), devices)
-    if stray:
-        raise WaveError("solver shunts on nodes that no device touches: " + " ".join(stray))
+    spice.check_solver_shunts(fixture, devices)
     scanned, scan, pairs = overstress.scan_lines(devices, "vdd")
-    saved = OUTPUTS + [node for node in scanned if node not in OUTPUTS]
+    probed = [node for node in scanned if node not in OUTPUTS]
 
     # The four cases run side by side, one thread each.
-    decks = cases(header, cells, fixture, saved, scan)
+    decks = cases(header, cells, fixture, probed, scan)
     jobs = [(os.path.join(folder, name), "enable.sp", text) for name, text in decks.items()]
     logs = dict(zip(decks, spice.run_all(jobs, TIMEOUT)))
     results = {name: spice.figures(log) for name, log in logs.items()}
@@ -151,7 +150,7 @@ def main():
     group, excess = overstress.worst(maxima)
     worst_pair = max(pairs, key=lambda key: merged[pairs[key]])
     worst_case = max(results, key=lambda case: results[case][pairs[worst_pair]])
-    drift_node, drift = largest_drift(results["wake"], [node for node in saved if node not in OUTPUTS])
+    drift_node, drift = largest_drift(results["wake"], probed)
 
     for name in POWER_DOWNS:
         readings = readings_of(os.path.join(folder, name), vdd)

@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import netlist, spice  # noqa: E402
 from measure.supply import DELAYS, QUIET, SWEEP_DELAYS, largest_shift, mean_code  # noqa: E402
-from measure.waves import WaveError, read_wrdata  # noqa: E402
+from measure.waves import read_wrdata  # noqa: E402
 
 HIERARCHY = ["spice/vitsar_sampler.spice", "spice/vitsar_analog.spice"]
 OUTPUTS = "valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0"
@@ -38,9 +38,7 @@ def main():
     paths = [cells] + [os.path.join(spice.ROOT, name) for name in HIERARCHY]
     sources = [open(path).read() for path in paths]
     fixture = spice.converter_fixture(schematic_core=True)
-    stray = netlist.untouched(spice.solver_nodes(fixture), netlist.converter_devices(sources, fixture))
-    if stray:
-        raise WaveError("solver shunts on nodes that no device touches: " + " ".join(stray))
+    spice.check_solver_shunts(fixture, netlist.converter_devices(sources, fixture))
 
     # The quiet run and the trains run side by side, one thread each. The
     # sweep has ten delays, so it runs them three at a time.

@@ -5,6 +5,7 @@ import subprocess
 import sys
 import time
 
+from . import netlist
 from .waves import WaveError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -71,6 +72,13 @@ def converter_fixture(path="benches/converter.inc", schematic_core=False):
 def solver_nodes(lines):
     """Nodes that the fixture's solver shunts connect to, other than ground."""
     return [line.split()[1] for line in lines if line.lower().startswith("rsolver")]
+
+
+def check_solver_shunts(fixture, devices):
+    """Fail when a solver shunt of the fixture lands on a node that no device touches."""
+    stray = netlist.untouched(solver_nodes(fixture), devices)
+    if stray:
+        raise WaveError("solver shunts on nodes that no device touches: " + " ".join(stray))
 
 
 def start(folder, deck_name, deck_text):

@@ -149,7 +149,7 @@ def test_largest_drift_in_both_orders():
 
 
 def test_cases_and_their_edges():
-    decks = enable.cases("header.spice", "cells.spice", ["* fixture"], ["valid", "xdut.a"], ["* scan"])
+    decks = enable.cases("header.spice", "cells.spice", ["* fixture"], ["xdut.a"], ["* scan"])
     assert list(decks) == ["settle", "cycle8", "track", "wake"]
     assert "1.32e-05 {vdd} 1.3201e-05 0" in decks["settle"]
     assert "tran 50n 2.12e-05 0 10n" in decks["settle"]
