@@ -563,6 +563,13 @@ Sleep operating point and solver settings
   of the stopped runs instead of their repeats, and both corners failed.
   The repeat now runs in the same folder, and the stopped run's deck and
   log are renamed beside it.
+- The first cut of benches/converter_deck.py, which runs the ramp and
+  power decks as commands, kept the fixture's include of the schematic
+  sampler core beside the extracted core in the bench's cells, so the deck
+  held two subcircuits of that name. The power run at tt made with it was
+  stopped before it finished and its figures were not used. The script now
+  drops every fixture include of a cell that the bench's cells define, and
+  fails when a solver shunt lands on a node that no device touches.
 
 Droop reading
 -------------
