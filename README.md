@@ -114,7 +114,7 @@ point and solver settings) hold the measurements behind each choice.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit f4e68ad
+The figures below come from `.ci/run` on a clean clone of commit 7282af9
 (2026-12-26), which ran `make test`: pytest (100 passed), then
 `signoff run` on both configurations. The converter ended SIGNOFF OPEN,
 with everything that failed on `signoff/pending`, and the drawn core
@@ -160,19 +160,20 @@ by those rules. A tile of 24 CDAC units passes DRC and LVS in the same run.
 
 ### Run time
 
-`make test` took 1496 s on 8 cores in that run, against the 30 minutes
-aimed at, and 180 CPU minutes in all (the `time` of `.ci/run`), against the
-150 aimed at (`signoff/pending`, ci_time). The run of commit 070be77 gave
-the same figures in 1628 s and 200 CPU minutes. Each bench prints the CPU
-time of its ngspice runs, one thread each:
+`make test` took 1727 s on 8 cores in that run, against the 30 minutes
+aimed at, and 203 CPU minutes in all (the `time` of `.ci/run`), against the
+150 aimed at (`signoff/pending`, ci_time). The runs of commits 070be77 and
+f4e68ad gave the same figures in 1628 s and 1496 s, with 200 and 180 CPU
+minutes. Each bench prints the CPU time of its ngspice runs, one thread
+each:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| ramp | 15.3 min | 16.7 min | 14.8 min |
-| enable (four cases side by side) | 15.1 min | 16.6 min | 14.6 min |
-| supply (three runs side by side) | 24.1 min, one run made again | 26.4 min, one run made again | 15.6 min |
-| power | 5.1 min | | |
-| droop (ten samples) | | | 7.5 min, 0.73 to 0.79 min a sample |
+| ramp | 17.7 min | 19.3 min | 16.6 min |
+| enable (four cases side by side) | 16.6 min | 17.8 min | 16.1 min |
+| supply (three runs side by side) | 27.1 min, one run made again | 29.6 min, one run made again | 17.6 min |
+| power | 5.8 min | | |
+| droop (ten samples) | | | 8.4 min, 0.78 to 0.90 min a sample |
 
 The planted droop fault, pytest and the drawn core's configuration took
 about two minutes of wall time together.
