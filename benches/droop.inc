@@ -1,8 +1,8 @@
-* Vitsar droop: stimulus for benches/droop.py, which sets polarity
+* Vitsar droop: stimulus for benches/droop.py, which sets the held input
 
 * The sequencer is replaced by fixed control lines here. The DAC holds the MSB
-* trial code after sampling +0.9 or -0.9 of full scale, so XP and XN sit on
-* opposite sides of VCM and their leakages add. The comparator idles.
+* trial code after sampling a differential input of the given volts, so XP and
+* XN sit on opposite sides of VCM and their leakages add. The comparator idles.
 
 * SUPPLY AND REFERENCE
 Vsupply vdds 0 {vdd}
@@ -11,8 +11,8 @@ Vreference vrefs 0 {vref}
 Rreference vrefs vref 100
 
 * INPUT
-Vinp vinps 0 {0.5+0.45*polarity}
-Vinn vinns 0 {0.5-0.45*polarity}
+Vinp vinps 0 {0.5+held/2}
+Vinn vinns 0 {0.5-held/2}
 Rinp vinps vinp 1k
 Rinn vinns vinn 1k
 

@@ -12,13 +12,13 @@ STIMULUS = "benches/droop.inc"
 STOP = 12.2e-6
 # array instance, its top plate and the probe placed between them
 ARRAYS = (("xcdacp", "XP", "vprobe_p"), ("xcdacn", "XN", "vprobe_n"))
-ROW_RUNS = (("positive", 1), ("negative", -1))
+ROW_RUNS = droop.INPUTS
 
 # KNOWN-ANSWER CHECK
 # A known current is driven from ground into XP and the same current drawn
-# out of XN, at the positive polarity alone.
+# out of XN, at +0.9 V alone.
 SOURCES = (("iknown_p", "XP"), ("iknown_n", "XN"))
-KNOWN_RUNS = (("positive", 1),)
+KNOWN_RUNS = droop.INPUTS[:1]
 PARALLEL = 2
 
 
@@ -31,17 +31,17 @@ def hold_deck(header, cells, runs=ROW_RUNS, currents=None):
         stimulus = handle.read().splitlines()
     start, stop = droop.START, droop.START + droop.HOLD
     lines = ["Vitsar droop: held sample on the sampler core with its CDAC, drivers, comparator and VCM divider",
-             f".include {header}", f".include {cells}"] + top + [f".param polarity={runs[0][1]}"] + stimulus
+             f".include {header}", f".include {cells}"] + top + [f".param held={runs[0][1]}"] + stimulus
     lines += [".control", "save xdut.xp xdut.xn v.xdut.vprobe_p#branch v.xdut.vprobe_n#branch"]
-    for index, (polarity, value) in enumerate(runs):
+    for index, (run, value) in enumerate(runs):
         if index:
-            lines += [f"alterparam polarity={value}", "reset"]
+            lines += [f"alterparam held={value}", "reset"]
         lines += [f"tran 10n {STOP:.9g}"]
         for side in ("p", "n"):
-            lines += [f"meas tran charge_{side}_{polarity} integ v.xdut.vprobe_{side}#branch"
+            lines += [f"meas tran charge_{side}_{run} integ v.xdut.vprobe_{side}#branch"
                       f" from={start:.9g} to={stop:.9g}",
-                      f"meas tran x{side}_start_{polarity} find v(xdut.x{side}) at={start:.9g}",
-                      f"meas tran x{side}_stop_{polarity} find v(xdut.x{side}) at={stop:.9g}"]
+                      f"meas tran x{side}_start_{run} find v(xdut.x{side}) at={start:.9g}",
+                      f"meas tran x{side}_stop_{run} find v(xdut.x{side}) at={stop:.9g}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -103,9 +103,9 @@ def report_known_answer(currents):
     capacitance, plain, driven = known_answer(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                                               os.environ["SIGNOFF_NETLIST"], currents)
     print(f"array capacitance at the top plate: {capacitance * 1e12:.4f} pF")
-    polarity = KNOWN_RUNS[0][0]
-    print(f"without the sources: charge into the arrays {plain[f'charge_p_{polarity}'] * 1e15:+.4f} fC (P),"
-          f" {plain[f'charge_n_{polarity}'] * 1e15:+.4f} fC (N)")
+    run = KNOWN_RUNS[0][0]
+    print(f"without the sources: charge into the arrays {plain[f'charge_p_{run}'] * 1e15:+.4f} fC (P),"
+          f" {plain[f'charge_n_{run}'] * 1e15:+.4f} fC (N)")
     for amps, found in zip(currents, driven):
         charges = driven_charges(plain, found)
         for side, sign, charge in (("P", 1, charges[0]), ("N", -1, charges[1])):
@@ -128,16 +128,18 @@ def main():
 
     log = spice.run(folder, "droop.sp", hold_deck(header, cells), timeout=5400)
     found = spice.figures(log)
-    polarity, value = droop.worst_droop(found, capacitance, capacitance)
+    worst, value = droop.worst_droop(found, capacitance, capacitance, [run for run, _ in ROW_RUNS])
 
     print(f"array capacitance at the top plate: {capacitance * 1e12:.4f} pF")
-    for name in droop.POLARITIES:
+    for name, held in ROW_RUNS:
         moved = [found.get(f"x{side}_stop_{name}", float("nan")) - found.get(f"x{side}_start_{name}", float("nan"))
                  for side in ("p", "n")]
-        print(f"{name}: charge into the arrays {found[f'charge_p_{name}'] * 1e15:+.4f} fC (P),"
+        each = droop.differential_droop(found[f"charge_p_{name}"], found[f"charge_n_{name}"], capacitance, capacitance)
+        print(f"{held:+.2f} V held: droop {each * 1e3:.5f} mV;"
+              f" charge into the arrays {found[f'charge_p_{name}'] * 1e15:+.4f} fC (P),"
               f" {found[f'charge_n_{name}'] * 1e15:+.4f} fC (N); node voltages moved"
               f" {moved[0] * 1e3:+.4f} mV (P), {moved[1] * 1e3:+.4f} mV (N), not used")
-    print(f"worst polarity: {polarity}")
+    print(f"worst input: {dict(ROW_RUNS)[worst]:+.2f} V")
     print(f"droop_mv = {1000 * value:.5f}")
     return 0
 

@@ -4,7 +4,8 @@ from .waves import WaveError
 
 START = 3.0e-6      # DAC settled on the MSB trial code
 HOLD = 9.0e-6
-POLARITIES = ("positive", "negative")
+# held differential inputs (V): 0.9 of full scale and both ends of the range
+INPUTS = (("plus_0v90", 0.9), ("minus_0v90", -0.9), ("plus_1v00", 1.0), ("minus_1v00", -1.0))
 
 
 def held_change(charge, capacitance):
@@ -19,18 +20,20 @@ def differential_droop(charge_p, charge_n, capacitance_p, capacitance_n):
     return abs(held_change(charge_p, capacitance_p) - held_change(charge_n, capacitance_n))
 
 
-def worst_droop(figures, capacitance_p, capacitance_n):
-    """(polarity, volts) of the larger droop; figures holds charge_p_<polarity> and charge_n_<polarity>."""
+def worst_droop(figures, capacitance_p, capacitance_n, runs):
+    """(run, volts) of the largest droop; figures holds charge_p_<run> and charge_n_<run> for each run."""
+    if not runs:
+        raise WaveError("no runs to compare")
     values = {}
-    for polarity in POLARITIES:
-        names = (f"charge_p_{polarity}", f"charge_n_{polarity}")
+    for run in runs:
+        names = (f"charge_p_{run}", f"charge_n_{run}")
         missing = [name for name in names if name not in figures]
         if missing:
             raise WaveError("missing figures: " + ", ".join(missing))
-        values[polarity] = differential_droop(figures[names[0]], figures[names[1]],
-                                              capacitance_p, capacitance_n)
-    polarity = max(values, key=values.get)
-    return polarity, values[polarity]
+        values[run] = differential_droop(figures[names[0]], figures[names[1]],
+                                         capacitance_p, capacitance_n)
+    run = max(values, key=values.get)
+    return run, values[run]
 
 
 def driven_top(lines, currents):

@@ -5,10 +5,13 @@ import tomllib
 import pytest
 
 from measure import spice
-from measure.droop import HOLD, differential_droop, driven_top, held_change, probed_top, worst_droop
+from measure.droop import HOLD, INPUTS, differential_droop, driven_top, held_change, probed_top, worst_droop
 from measure.waves import WaveError
 
 ARRAY = 3.7e-12
+
+
+RUNS = ("positive", "negative")
 
 
 def charges(p_pos, n_pos, p_neg, n_neg):
@@ -32,17 +35,35 @@ def test_sign_and_capacitance():
 
 def test_worst_in_both_orders():
     small, large = (1e-16, -1e-16), (4e-16, 1e-16)
-    polarity, value = worst_droop(charges(*small, *large), 1e-12, 1e-12)
-    assert polarity == "negative" and value == pytest.approx(3e-4)
-    polarity, value = worst_droop(charges(*large, *small), 1e-12, 1e-12)
-    assert polarity == "positive" and value == pytest.approx(3e-4)
+    run, value = worst_droop(charges(*small, *large), 1e-12, 1e-12, RUNS)
+    assert run == "negative" and value == pytest.approx(3e-4)
+    run, value = worst_droop(charges(*large, *small), 1e-12, 1e-12, RUNS)
+    assert run == "positive" and value == pytest.approx(3e-4)
+
+
+def test_worst_over_every_held_input():
+    # the bench's four inputs; the end of the range droops most here
+    names = [name for name, _ in INPUTS]
+    assert [volts for _, volts in INPUTS] == [0.9, -0.9, 1.0, -1.0]
+    figures = {}
+    for index, name in enumerate(names):
+        figures[f"charge_p_{name}"] = (index + 1) * 1e-16
+        figures[f"charge_n_{name}"] = -(index + 1) * 1e-16
+    figures["charge_p_plus_1v00"] = 9e-16
+    run, value = worst_droop(figures, 1e-12, 1e-12, names)
+    assert run == "plus_1v00" and value == pytest.approx(1.2e-3)
+    # a run that the list leaves out is not read
+    run, _ = worst_droop(figures, 1e-12, 1e-12, names[:2])
+    assert run == "minus_0v90"
 
 
 def test_missing_or_bad_input_fails():
     figures = charges(1e-16, 0.0, 1e-16, 0.0)
     del figures["charge_n_negative"]
     with pytest.raises(WaveError):
-        worst_droop(figures, ARRAY, ARRAY)
+        worst_droop(figures, ARRAY, ARRAY, RUNS)
+    with pytest.raises(WaveError):
+        worst_droop(charges(1e-16, 0.0, 1e-16, 0.0), ARRAY, ARRAY, ())
     with pytest.raises(WaveError):
         held_change(1e-16, 0.0)
     with pytest.raises(WaveError):
