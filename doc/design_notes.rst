@@ -628,3 +628,66 @@ schematic  10 ns     -20 pA into XN  -47.26         -47.22     -0.08 %
   both. The known answer therefore shows the scale and sign of the charge
   reading, and the choice between the two readings rests on the step
   dependence.
+
+Droop at the ends of the input range
+------------------------------------
+
+The droop bench first held only +0.9 and -0.9 V. At +1.0 and -1.0 V the low
+top plate sits 55 mV above VSS instead of 97 mV, and the NMOS off stacks of
+the bottom-plate switch (helper and settle paths) leak about three times as
+much into it, since their device next to X has only -X of reverse gate
+drive. With all four inputs, ``signoff sim signoff/vitsar.toml droop
+--corner fast`` (extracted core, ten samples) read 0.165 to 0.284 mV, three
+samples over the 0.25 mV limit, and the worst input was always an end of
+the range. The spread comes from the threshold spread of the two stacks of
+minimum devices.
+
+- First attempt: wider, longer stacks. A device study at fast (X at 0.05 V)
+  and slow (gate boosted, X at VCM) gave the leakage per conductance of
+  stacks of 0.13 um gates: 0.50 pA/uS for three 0.15 um devices, 0.37 for
+  three 0.3 um and 0.25 for nine or ten 0.8 um devices, through the inverse
+  narrow-width effect, with a mismatch spread (one sigma over 20 draws) of
+  34 %, 23 % and 9 to 11 %. Longer gates leak more (0.15/0.3 um leaks 2.6
+  times more than 0.15/0.13 um for the same boosted conductance). The
+  settle path became nine and the helper path ten 0.8/0.13 um gates on one
+  diffusion each, drawn in the core (6080 um2, DRC and LVS clean). The
+  bottom_switch bench at fast then read 35.9 pA of differential leakage
+  against 50.7 pA, and the droop bench 0.169 to 0.185 mV. The review of
+  that plan found the fault that the runs then showed: the overlap charge
+  of the 0.8 um gates kicked the 17 inner nodes of each side about 0.3 V
+  below VSS when the gates fell, nothing but their own junctions held them,
+  and they refilled from X through the hold (the high X lost 0.77 fC in
+  9 us). At slow the device next to X saw 135 mV over VDD in the
+  bottom_switch bench and 227.65 mV in the enable bench (wake case).
+  A 2 x 2 um MIM on the node next to X made the schematic droop at fast
+  worse (0.38 mV), because that node then drained into the rest of the
+  stack and the whole stack refilled from X. The attempt was dropped.
+- The charge that an off stack's inner nodes take from X scales with the
+  overlap of its inner gate edges, (n - 1) W, while its leakage falls only
+  slowly with W and n. No size of NMOS stack both leaks less and draws less
+  from X than three minimum devices, so the repair moves X instead.
+- Second attempt, kept: VCM at 0.55 VREF. In bottom-plate sampling the
+  top-plate common mode is free of the input common mode, and the
+  subthreshold leakage into the low X falls about e-fold for every 40 mV
+  that X rises. The VCM and VB dividers keep their total length, with the
+  upper four segments at 0.45 and the lower four at 0.55 of it. A held
+  full-scale sample now leaves the low X at 0.10 V and the high X at
+  0.98 V (fast). The schematic droop at fast (nominal devices) at -1.0 V
+  fell from 0.148 to 0.067 mV, and the droop bench on the extracted core
+  read 0.082 to 0.147 mV over ten samples. VCM is not raised further,
+  because the device next to X in the settle stack sees the high X against
+  a node that is kicked below VSS when the settle gate falls (below).
+- The enable bench at slow then read 104.41 mV over VDD on that device
+  (XN against stack_a, wake case), against the comparator's 92.92 mV before.
+  The schematic had no wire load on the stacks' middle nodes, so stack_a
+  held only its junctions and fell 0.63 V, to -0.08 V, when SG fell (the
+  slower SG fall of a 1 um long M4 gained only 12 mV). The extracted core
+  has 1.6 to 2.3 fF on those nodes, and 2 fF alone held stack_a at 0.46 V
+  in the same run. The schematic now carries the extracted wire loads of
+  stack_a, stack_b, help_a and help_b, and the enable bench at slow reads
+  94.66 mV, its worst device again the comparator (compare_n against VDD
+  after the wake).
+- The plain PMOS leaks out of the high X as it nears VDD. At the locked fast
+  corner (1.32 V) this is small, but the review of the plan estimated
+  22.5 pA at ff, 85 C and 1.08 V, a crossing that no row names. The droop
+  was not run there.

@@ -444,3 +444,72 @@ bench, and leave the blocks, ports and timing of the plan as they were.
        stopping at the minimum width, so every plate falls at about the same
        rate, and the cascode and hold devices are at least 0.3 um wide.
      - ``enable`` bench (overstress row); ``dac_driver`` bench.
+   * - 14
+     - A held ±1.0 V sample leaves the low X 55 mV above VSS, and the off
+       stacks leak 0.284 mV into it (fast, ten samples).
+     - VCM at 0.55 VREF.
+     - ``droop`` row, four held inputs.
+
+Reviews of the droop repair
+---------------------------
+
+Both changes of the plan for repair 14 were reviewed before they were
+built, each against the requirements and the changed plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Outcome
+     - Test or run
+   * - W1
+     - Nine and ten 0.8 um gates per stack: when the gates fall, the
+       overlap charge takes the inner nodes about 0.13 V below VSS, and
+       they refill from the high X through the hold.
+     - fault
+     - Confirmed (0.3 V, 0.77 fC from the high X); the wide stacks were
+       dropped.
+     - ``droop`` bench; ``bottom_switch`` and ``enable`` benches at slow.
+   * - W2
+     - The same stacks at slow: the device next to a high X sees 1.19 V.
+     - fault
+     - Confirmed (135 and 227.65 mV over VDD); dropped with W1.
+     - ``bottom_switch`` and ``enable`` benches at slow.
+   * - W3
+     - The same stacks load the settle boost 15 times more.
+     - risk
+     - The boost fell from 0.86 to 0.84 VDD and X settled closer at slow
+       (0.246 against 0.290 mV); dropped with W1.
+     - ``bottom_switch`` bench at slow.
+   * - V1
+     - VCM at 0.55 VREF, ff, 85 C and 1.08 V: the plain PMOS leaks about
+       22.5 pA out of the high X at 0.98 V.
+     - risk
+     - Open: no row names this crossing and it was not run.
+     - ``droop`` bench at that crossing.
+   * - V2
+     - VCM at 0.55 VREF, slow: the settle device next to a high X sees
+       about 1.11 V against the node kicked below VSS.
+     - fault
+     - Confirmed at 104.41 mV over VDD on the schematic, which lacked the
+       stacks' wire loads; with the extracted 1.6 to 2.3 fF the node stays
+       near VCM and the comparator is the worst device again (94.66 mV).
+     - ``enable`` bench at slow (overstress row).
+   * - V3
+     - An input common mode away from 0.5 V moves the low X again.
+     - risk
+     - The specification sets 0.5 V; the droop bench holds it there.
+     - ``droop`` bench.
+   * - V4
+     - The helper path is missing from the droop budget of the plan.
+     - note
+     - The bench reads every leaker; the budget text is the plan's.
+     - ``droop`` row.
+   * - V5
+     - VB must follow VCM at wake and be off in sleep.
+     - risk
+     - VB is the second divider under the same enable switch.
+     - ``enable`` bench (wake row); ``power`` bench (sleep row).

@@ -34,7 +34,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=well}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=ON}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=VCM}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=VSS}
-T {well to VCM in track, no body effect at 0.5 V of drive} 940 50 0 0 0.2 0.2 {}
+T {well to VCM in track, no body effect at 0.55 V of drive} 940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CWELL model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l13 lab=well}
 C {lab_pin.sym} 1500 30 0 0 {name=l14 lab=VSS}
@@ -371,3 +371,19 @@ C {lab_pin.sym} 2980 1500 0 0 {name=l302 lab=VSS}
 C {lab_pin.sym} 3020 1530 0 1 {name=l303 lab=early_high}
 C {lab_pin.sym} 3020 1500 0 1 {name=l304 lab=VDD}
 T {1 um long, static gate: hold_early rises over a few ns, so SB falls slowly enough for SG to follow it through M6 when the settle path opens} 2940 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=CSA model=cparasitic C=1.6f spiceprefix=X}
+C {lab_pin.sym} 0 2470 0 0 {name=lw1 lab=stack_a}
+C {lab_pin.sym} 0 2530 0 0 {name=lw2 lab=VSS}
+T {wire load of stack_a, as extracted from the drawn core. It takes the overlap charge of MS1 and MS2 when SG falls: without it the node fell 0.63 V, to below VSS, at slow} -60 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 2500 0 0 {name=CSB model=cparasitic C=1.8f spiceprefix=X}
+C {lab_pin.sym} 500 2470 0 0 {name=lw3 lab=stack_b}
+C {lab_pin.sym} 500 2530 0 0 {name=lw4 lab=VSS}
+T {wire load of stack_b, as extracted} 440 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 2500 0 0 {name=CHA model=cparasitic C=1.6f spiceprefix=X}
+C {lab_pin.sym} 1000 2470 0 0 {name=lw5 lab=help_a}
+C {lab_pin.sym} 1000 2530 0 0 {name=lw6 lab=VSS}
+T {wire load of help_a, as extracted} 940 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 2500 0 0 {name=CHB model=cparasitic C=2.3f spiceprefix=X}
+C {lab_pin.sym} 1500 2470 0 0 {name=lw7 lab=help_b}
+C {lab_pin.sym} 1500 2530 0 0 {name=lw8 lab=VSS}
+T {wire load of help_b, as extracted} 1440 2550 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ bootstrapped input switch with its driver: track, hold, full-scale steps, sleep 
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
 vss vss 0 0
-vcm vcm_src 0 0.5
+vcm vcm_src 0 0.55
 rcm vcm_src vcm 100
 
 * INPUT, 0 V, 1.0 V, 1.05 V, 0 V, then 1.0 V for the first track after wake

@@ -11,9 +11,9 @@ bottom-plate switch: settling from the cycle 14 step and the track jump, leakage
 * SUPPLIES
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
-vcm vcm_src 0 0.5
+vcm vcm_src 0 0.55
 rcm vcm_src vcm 100
-vcm_held vcm_held 0 0.5
+vcm_held vcm_held 0 0.55
 
 * ONE SIDE WITH ITS DRIVER
 * Every net that a device of the switch or its driver sees is copied into this
@@ -91,9 +91,10 @@ xbelow plate_down vcm sample settle track enable vdd input_source side
 xdrop_above plate_up_drop vcm sample_reset settle_late track enable_fall vdd input_source side
 xdrop_below plate_down_drop vcm sample_reset settle_late track enable_fall vdd input_source side
 
-* HELD X AT 0.05 V AND 0.95 V, AWAKE AND OPEN
-vheld_low level_low 0 0.05
-vheld_high level_high 0 0.95
+* HELD X AT 0.10 V AND 0.98 V, AWAKE AND OPEN
+* a full-scale sample held on the MSB trial code
+vheld_low level_low 0 0.10
+vheld_high level_high 0 0.98
 vopen open 0 0
 xheld_low level_low vcm_held open open open vdd vdd held
 xheld_high level_high vcm_held open open open vdd vdd held

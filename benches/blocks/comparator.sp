@@ -24,22 +24,22 @@ vclock clock 0 pulse({vdd} 0 500n 100p 100p 249.9n 500n)
 * INPUTS
 * One value per strobe cycle, changed on the previous strobe fall. Cycle 0 presets the
 * latch; every 0.5 LSB case follows a decision of the other sign, so its output toggles.
-vinp src_p 0 pwl(0 0.41 750n 0.41 751n 0.46049 1250n 0.46049 1251n 0.45951 1750n 0.45951
-+ 1751n 0.46049 2250n 0.46049 2251n 0.45951 2750n 0.45951 2751n 0.47 3250n 0.47 3251n 0.45951
-+ 3750n 0.45951 3751n 0.51 4250n 0.51 4251n 0.45951 4750n 0.45951 4751n 0.45 5250n 0.45
-+ 5251n 0.46049 5750n 0.46049 5751n 0.41 6250n 0.41 6251n 0.46049 6750n 0.46049 6751n 0.53951
-+ 7250n 0.53951 7251n 0.54049 7750n 0.54049 7751n 0.53951 8250n 0.53951 8251n 0.54049
-+ 8750n 0.54049 8751n 0.53 9250n 0.53 9251n 0.54049 9750n 0.54049 9751n 0.49 10250n 0.49
-+ 10251n 0.54049 10750n 0.54049 10751n 0.55 11250n 0.55 11251n 0.53951 11750n 0.53951
-+ 11751n 0.59 12250n 0.59 12251n 0.53951)
-vinn src_n 0 pwl(0 0.51 750n 0.51 751n 0.45951 1250n 0.45951 1251n 0.46049 1750n 0.46049
-+ 1751n 0.45951 2250n 0.45951 2251n 0.46049 2750n 0.46049 2751n 0.45 3250n 0.45 3251n 0.46049
-+ 3750n 0.46049 3751n 0.41 4250n 0.41 4251n 0.46049 4750n 0.46049 4751n 0.47 5250n 0.47
-+ 5251n 0.45951 5750n 0.45951 5751n 0.51 6250n 0.51 6251n 0.45951 6750n 0.45951 6751n 0.54049
-+ 7250n 0.54049 7251n 0.53951 7750n 0.53951 7751n 0.54049 8250n 0.54049 8251n 0.53951
-+ 8750n 0.53951 8751n 0.55 9250n 0.55 9251n 0.53951 9750n 0.53951 9751n 0.59 10250n 0.59
-+ 10251n 0.53951 10750n 0.53951 10751n 0.53 11250n 0.53 11251n 0.54049 11750n 0.54049
-+ 11751n 0.49 12250n 0.49 12251n 0.54049)
+vinp src_p 0 pwl(0 0.46 750n 0.46 751n 0.51049 1250n 0.51049 1251n 0.50951 1750n 0.50951
++ 1751n 0.51049 2250n 0.51049 2251n 0.50951 2750n 0.50951 2751n 0.52 3250n 0.52 3251n 0.50951
++ 3750n 0.50951 3751n 0.56 4250n 0.56 4251n 0.50951 4750n 0.50951 4751n 0.5 5250n 0.5
++ 5251n 0.51049 5750n 0.51049 5751n 0.46 6250n 0.46 6251n 0.51049 6750n 0.51049 6751n 0.58951
++ 7250n 0.58951 7251n 0.59049 7750n 0.59049 7751n 0.58951 8250n 0.58951 8251n 0.59049
++ 8750n 0.59049 8751n 0.58 9250n 0.58 9251n 0.59049 9750n 0.59049 9751n 0.54 10250n 0.54
++ 10251n 0.59049 10750n 0.59049 10751n 0.6 11250n 0.6 11251n 0.58951 11750n 0.58951
++ 11751n 0.64 12250n 0.64 12251n 0.58951)
+vinn src_n 0 pwl(0 0.56 750n 0.56 751n 0.50951 1250n 0.50951 1251n 0.51049 1750n 0.51049
++ 1751n 0.50951 2250n 0.50951 2251n 0.51049 2750n 0.51049 2751n 0.5 3250n 0.5 3251n 0.51049
++ 3750n 0.51049 3751n 0.46 4250n 0.46 4251n 0.51049 4750n 0.51049 4751n 0.52 5250n 0.52
++ 5251n 0.50951 5750n 0.50951 5751n 0.56 6250n 0.56 6251n 0.50951 6750n 0.50951 6751n 0.59049
++ 7250n 0.59049 7251n 0.58951 7750n 0.58951 7751n 0.59049 8250n 0.59049 8251n 0.58951
++ 8750n 0.58951 8751n 0.6 9250n 0.6 9251n 0.58951 9750n 0.58951 9751n 0.64 10250n 0.64
++ 10251n 0.58951 10750n 0.58951 10751n 0.58 11250n 0.58 11251n 0.59049 11750n 0.59049
++ 11751n 0.54 12250n 0.54 12251n 0.59049)
 rinp src_p inp 10k
 rinn src_n inn 10k
 
@@ -65,22 +65,22 @@ xflop_n flop_n flop_nb clock cmp_n vdd_logic vdd_logic 0 sg13g2_dfrbp_1
 * They carry the odd cycle's value 10 mV further out, so that the latch still decides the
 * other sign 20 ns after the switch closes, and take the even cycle's value 20 ns after the
 * odd strobe.
-vkinp src_kp 0 pwl(0 0.41 750n 0.41 751n 0.47049 1020n 0.47049 1021n 0.45951 1750n 0.45951 1751n 0.47049
-+ 2020n 0.47049 2021n 0.45951 2750n 0.45951 2751n 0.48 3020n 0.48 3021n 0.45951 3750n 0.45951
-+ 3751n 0.52 4020n 0.52 4021n 0.45951 4750n 0.45951 4751n 0.44 5020n 0.44 5021n 0.46049
-+ 5750n 0.46049 5751n 0.4 6020n 0.4 6021n 0.46049 6750n 0.46049 6751n 0.52951 7020n 0.52951
-+ 7021n 0.54049 7750n 0.54049 7751n 0.52951 8020n 0.52951 8021n 0.54049 8750n 0.54049
-+ 8751n 0.52 9020n 0.52 9021n 0.54049 9750n 0.54049 9751n 0.48 10020n 0.48 10021n 0.54049
-+ 10750n 0.54049 10751n 0.56 11020n 0.56 11021n 0.53951 11750n 0.53951 11751n 0.6 12020n 0.6
-+ 12021n 0.53951)
-vkinn src_kn 0 pwl(0 0.51 750n 0.51 751n 0.44951 1020n 0.44951 1021n 0.46049 1750n 0.46049 1751n 0.44951
-+ 2020n 0.44951 2021n 0.46049 2750n 0.46049 2751n 0.44 3020n 0.44 3021n 0.46049 3750n 0.46049
-+ 3751n 0.4 4020n 0.4 4021n 0.46049 4750n 0.46049 4751n 0.48 5020n 0.48 5021n 0.45951
-+ 5750n 0.45951 5751n 0.52 6020n 0.52 6021n 0.45951 6750n 0.45951 6751n 0.55049 7020n 0.55049
-+ 7021n 0.53951 7750n 0.53951 7751n 0.55049 8020n 0.55049 8021n 0.53951 8750n 0.53951
-+ 8751n 0.56 9020n 0.56 9021n 0.53951 9750n 0.53951 9751n 0.6 10020n 0.6 10021n 0.53951
-+ 10750n 0.53951 10751n 0.52 11020n 0.52 11021n 0.54049 11750n 0.54049 11751n 0.48 12020n 0.48
-+ 12021n 0.54049)
+vkinp src_kp 0 pwl(0 0.46 750n 0.46 751n 0.52049 1020n 0.52049 1021n 0.50951 1750n 0.50951 1751n 0.52049
++ 2020n 0.52049 2021n 0.50951 2750n 0.50951 2751n 0.53 3020n 0.53 3021n 0.50951 3750n 0.50951
++ 3751n 0.57 4020n 0.57 4021n 0.50951 4750n 0.50951 4751n 0.49 5020n 0.49 5021n 0.51049
++ 5750n 0.51049 5751n 0.45 6020n 0.45 6021n 0.51049 6750n 0.51049 6751n 0.57951 7020n 0.57951
++ 7021n 0.59049 7750n 0.59049 7751n 0.57951 8020n 0.57951 8021n 0.59049 8750n 0.59049
++ 8751n 0.57 9020n 0.57 9021n 0.59049 9750n 0.59049 9751n 0.53 10020n 0.53 10021n 0.59049
++ 10750n 0.59049 10751n 0.61 11020n 0.61 11021n 0.58951 11750n 0.58951 11751n 0.65 12020n 0.65
++ 12021n 0.58951)
+vkinn src_kn 0 pwl(0 0.56 750n 0.56 751n 0.49951 1020n 0.49951 1021n 0.51049 1750n 0.51049 1751n 0.49951
++ 2020n 0.49951 2021n 0.51049 2750n 0.51049 2751n 0.49 3020n 0.49 3021n 0.51049 3750n 0.51049
++ 3751n 0.45 4020n 0.45 4021n 0.51049 4750n 0.51049 4751n 0.53 5020n 0.53 5021n 0.50951
++ 5750n 0.50951 5751n 0.57 6020n 0.57 6021n 0.50951 6750n 0.50951 6751n 0.60049 7020n 0.60049
++ 7021n 0.58951 7750n 0.58951 7751n 0.60049 8020n 0.60049 8021n 0.58951 8750n 0.58951
++ 8751n 0.61 9020n 0.61 9021n 0.58951 9750n 0.58951 9751n 0.65 10020n 0.65 10021n 0.58951
++ 10750n 0.58951 10751n 0.57 11020n 0.57 11021n 0.59049 11750n 0.59049 11751n 0.53 12020n 0.53
++ 12021n 0.59049)
 vhold hold 0 pwl(0 {vdd} 1480n {vdd} 1481n 0 1980n 0 1981n {vdd} 2480n {vdd} 2481n 0 2980n 0 2981n {vdd}
 + 3480n {vdd} 3481n 0 3980n 0 3981n {vdd} 4480n {vdd} 4481n 0 4980n 0 4981n {vdd} 5480n {vdd} 5481n 0 5980n 0
 + 5981n {vdd} 6480n {vdd} 6481n 0 6980n 0 6981n {vdd} 7480n {vdd} 7481n 0 7980n 0 7981n {vdd} 8480n {vdd} 8481n 0
@@ -98,25 +98,25 @@ xkflop_p kflop_p kflop_pb clock kcmp_p vdd_logic vdd_logic 0 sg13g2_dfrbp_1
 xkflop_n kflop_n kflop_nb clock kcmp_n vdd_logic vdd_logic 0 sg13g2_dfrbp_1
 
 * COMPARATOR AT FULL-SCALE INPUTS
-* In the SAR steps of a full-scale conversion the top plates sit near 0.05 V and 0.93 V, so
+* In the SAR steps of a full-scale conversion the top plates sit near 0.10 V and 0.98 V, so
 * the tail charges to about 0.8 V through the high input during reset and the pair's
 * channel charge moves fast at both strobe edges. The decision flips every cycle.
 vsupw vddw_src 0 {vdd}
 rsupw vddw_src vddw 1
-vwinp src_wp 0 pwl(0 0.05 751n 0.05 752n 0.93 1251n 0.93 1252n 0.05 1751n 0.05 1752n 0.93
-+ 2251n 0.93 2252n 0.05 2751n 0.05 2752n 0.93 3251n 0.93 3252n 0.05 3751n 0.05 3752n 0.93
-+ 4251n 0.93 4252n 0.05 4751n 0.05 4752n 0.93 5251n 0.93 5252n 0.05 5751n 0.05 5752n 0.93
-+ 6251n 0.93 6252n 0.05 6751n 0.05 6752n 0.93 7251n 0.93 7252n 0.05 7751n 0.05 7752n 0.93
-+ 8251n 0.93 8252n 0.05 8751n 0.05 8752n 0.93 9251n 0.93 9252n 0.05 9751n 0.05 9752n 0.93
-+ 10251n 0.93 10252n 0.05 10751n 0.05 10752n 0.93 11251n 0.93 11252n 0.05 11751n 0.05
-+ 11752n 0.93 12251n 0.93 12252n 0.05 12751n 0.05 12752n 0.93)
-vwinn src_wn 0 pwl(0 0.93 751n 0.93 752n 0.05 1251n 0.05 1252n 0.93 1751n 0.93 1752n 0.05
-+ 2251n 0.05 2252n 0.93 2751n 0.93 2752n 0.05 3251n 0.05 3252n 0.93 3751n 0.93 3752n 0.05
-+ 4251n 0.05 4252n 0.93 4751n 0.93 4752n 0.05 5251n 0.05 5252n 0.93 5751n 0.93 5752n 0.05
-+ 6251n 0.05 6252n 0.93 6751n 0.93 6752n 0.05 7251n 0.05 7252n 0.93 7751n 0.93 7752n 0.05
-+ 8251n 0.05 8252n 0.93 8751n 0.93 8752n 0.05 9251n 0.05 9252n 0.93 9751n 0.93 9752n 0.05
-+ 10251n 0.05 10252n 0.93 10751n 0.93 10752n 0.05 11251n 0.05 11252n 0.93 11751n 0.93
-+ 11752n 0.05 12251n 0.05 12252n 0.93 12751n 0.93 12752n 0.05)
+vwinp src_wp 0 pwl(0 0.10 751n 0.10 752n 0.98 1251n 0.98 1252n 0.10 1751n 0.10 1752n 0.93
++ 2251n 0.98 2252n 0.10 2751n 0.10 2752n 0.98 3251n 0.98 3252n 0.10 3751n 0.10 3752n 0.93
++ 4251n 0.98 4252n 0.10 4751n 0.10 4752n 0.98 5251n 0.98 5252n 0.10 5751n 0.10 5752n 0.93
++ 6251n 0.98 6252n 0.10 6751n 0.10 6752n 0.98 7251n 0.98 7252n 0.10 7751n 0.10 7752n 0.93
++ 8251n 0.98 8252n 0.10 8751n 0.10 8752n 0.98 9251n 0.98 9252n 0.10 9751n 0.10 9752n 0.93
++ 10251n 0.98 10252n 0.10 10751n 0.10 10752n 0.98 11251n 0.98 11252n 0.10 11751n 0.05
++ 11752n 0.98 12251n 0.98 12252n 0.10 12751n 0.10 12752n 0.98)
+vwinn src_wn 0 pwl(0 0.98 751n 0.98 752n 0.10 1251n 0.10 1252n 0.98 1751n 0.98 1752n 0.05
++ 2251n 0.10 2252n 0.98 2751n 0.98 2752n 0.10 3251n 0.10 3252n 0.98 3751n 0.98 3752n 0.05
++ 4251n 0.10 4252n 0.98 4751n 0.98 4752n 0.10 5251n 0.10 5252n 0.98 5751n 0.98 5752n 0.05
++ 6251n 0.10 6252n 0.98 6751n 0.98 6752n 0.10 7251n 0.10 7252n 0.98 7751n 0.98 7752n 0.05
++ 8251n 0.10 8252n 0.98 8751n 0.98 8752n 0.10 9251n 0.10 9252n 0.98 9751n 0.98 9752n 0.05
++ 10251n 0.10 10252n 0.98 10751n 0.98 10752n 0.10 11251n 0.10 11252n 0.98 11751n 0.93
++ 11752n 0.10 12251n 0.10 12252n 0.98 12751n 0.98 12752n 0.10)
 rwinp src_wp winp 10k
 rwinn src_wn winn 10k
 xcdac_wp winp 0 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac

@@ -14,15 +14,15 @@ vlow_lp low_lp 0 0.1
 vlow_ln low_ln 0 0.1
 xlow low_lp low_ln strobe low_cp low_cn vdd 0 vitsar_comparator
 
-vhigh_hp high_hp 0 0.9
-vhigh_hn high_hn 0 0.9
+vhigh_hp high_hp 0 0.98
+vhigh_hn high_hn 0 0.98
 xhigh high_hp high_hn strobe high_cp high_cn vdd 0 vitsar_comparator
 
 vsplit_sp split_sp 0 0.1
-vsplit_sn split_sn 0 0.9
+vsplit_sn split_sn 0 0.98
 xsplit split_sp split_sn strobe split_cp split_cn vdd 0 vitsar_comparator
 
-vswap_wp swap_wp 0 0.9
+vswap_wp swap_wp 0 0.98
 vswap_wn swap_wn 0 0.1
 xswap swap_wp swap_wn strobe swap_cp swap_cn vdd 0 vitsar_comparator
 

@@ -29,12 +29,12 @@ Vde de 0 pwl(0 0 20n 0 20.1n {vdd} 1000n {vdd} 1000.1n 0 1100n 0 1100.1n {vdd} 1
 * DEVICE UNDER TEST, MSB PLATE WITH X HELD
 Xdut d db de p9 vref vdd 0 vitsar_dac_driver
 Xcdac x p9 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
-Vx x 0 0.5
+Vx x 0 0.55
 
 * N-SIDE DRIVER ON DB, OWN SUPPLIES
 Xnext db db_next de pn vref_aux vdd_aux 0 vitsar_dac_driver
 Xcdac_n xn pn 0 0 0 0 0 0 0 0 0 0 0 vitsar_cdac
-Vxn xn 0 0.5
+Vxn xn 0 0.55
 
 * RELEASED DRIVERS WITH THEIR PLATES HELD
 Xleak_lo 0 dl_lo 0 pl_lo vref_aux vdd_aux 0 vitsar_dac_driver
@@ -47,7 +47,7 @@ Vhold_hi pl_hi 0 0.95
 * X NEIGHBOURS OF THE WHOLE ARRAYS
 * The comparator waits with its strobe low and the bottom-plate switch is open, as in
 * the SAR steps. The array already carries the top plate's wire load.
-Vcm vcm_src 0 0.5
+Vcm vcm_src 0 0.55
 Rcm vcm_src vcm 100
 
 * WHOLE ARRAY ON A FLOATING X
@@ -72,7 +72,7 @@ Xcompare_a xa vcm 0 compare_ap compare_an vdd_aux 0 vitsar_comparator
 Xswitch_driver_a 0 0 0 on_a onb_a se_a seb_a tk_a tkb_a vdd_aux 0 vitsar_switch_driver
 Xswitch_a xa vcm vcm on_a onb_a se_a seb_a vdd_aux vdd_aux 0 vitsar_bottom_switch
 Rbias_xa xa 0 1t
-.ic v(xa)=0.5 v(a9)=0.95 v(a8)=0.95 v(a7)=0.95 v(a6)=0.95 v(a5)=0.95 v(a4)=0.95 v(a3)=0.95
+.ic v(xa)=0.55 v(a9)=0.95 v(a8)=0.95 v(a7)=0.95 v(a6)=0.95 v(a5)=0.95 v(a4)=0.95 v(a3)=0.95
 + v(a2)=0.95 v(a1)=0.95 v(a0)=0.95 v(ad)=0.95
 
 * WHOLE ARRAY THROUGH SAR STEPS AT -1.0 OF FULL SCALE, OWN SUPPLIES

@@ -10,7 +10,9 @@ of 0.5 V, with a 2 MHz clock and a 1.0 V reference from the host.
 The input is sampled on the bottom plate of a binary capacitor array. During
 track, the common top plates (XP, XN) are held at VCM by stacked bottom-plate
 switches while every bit plate follows the input through a bootstrapped NMOS
-switch. The bottom-plate switches open first, and that edge is the sampling
+switch. VCM is 0.55 VREF, above the input common mode, so that a held
+full-scale sample leaves the low top plate 0.1 V above VSS, where the off
+paths of the bottom-plate switches leak little. The bottom-plate switches open first, and that edge is the sampling
 instant. The CDAC drivers then move the plates between VREF and VSS and a
 StrongARM comparator decides each bit. A SystemVerilog sequencer holds the SAR
 register and the conversion control.
@@ -54,7 +56,7 @@ bottom-plate switches) is drawn in Magic Tcl, mirrored about the P/N axis.
 | vitsar_dac_driver | xschem | tri-state plate driver from VREF to VSS, output scaled by a parameter |
 | vitsar_enable_delay | xschem | delayed enable for the ordered power-down |
 | vitsar_comparator | xschem | StrongARM latch with SR latch |
-| vitsar_vcm | xschem | rhigh dividers for VCM and VB with an enable switch and decoupling |
+| vitsar_vcm | xschem | rhigh dividers for VCM and VB at 0.55 VREF, with an enable switch and decoupling |
 | vitsar_cdac | SPICE, typed out by `scripts/gen_cdac.py` | 1024 cap_cmim units per side; a per-plate form with the units' area and perimeter is what the benches simulate |
 | vitsar_sampler | SPICE, drawn by `layout/vitsar_sampler.tcl` | both bootstrapped switches and both bottom-plate switches |
 | vitsar_analog | SPICE | the analog top |
