@@ -674,19 +674,21 @@ minimum devices.
   full-scale sample now leaves the low X at 0.10 V and the high X at
   0.98 V (fast). The schematic droop at fast (nominal devices) at -1.0 V
   fell from 0.148 to 0.067 mV, and the droop bench on the extracted core
-  read 0.082 to 0.147 mV over ten samples. VCM is not raised further,
+  read 0.082 to 0.147 mV over ten samples (``signoff sim``, and the same in
+  the clean-clone CI run of commit 7d88943). VCM is not raised further,
   because the device next to X in the settle stack sees the high X against
   a node that is kicked below VSS when the settle gate falls (below).
-- The enable bench at slow then read 104.41 mV over VDD on that device
-  (XN against stack_a, wake case), against the comparator's 92.92 mV before.
-  The schematic had no wire load on the stacks' middle nodes, so stack_a
-  held only its junctions and fell 0.63 V, to -0.08 V, when SG fell (the
-  slower SG fall of a 1 um long M4 gained only 12 mV). The extracted core
-  has 1.6 to 2.3 fF on those nodes, and 2 fF alone held stack_a at 0.46 V
-  in the same run. The schematic now carries the extracted wire loads of
-  stack_a, stack_b, help_a and help_b, and the enable bench at slow reads
-  94.66 mV, its worst device again the comparator (compare_n against VDD
-  after the wake).
+- The enable bench at slow (``signoff sim``) then read 104.41 mV over VDD
+  on that device (XN against stack_a, wake case), against the comparator's
+  92.92 mV before. The schematic had no wire load on the stacks' middle
+  nodes, so stack_a held only its junctions. In a cut of the bottom_switch
+  bench at slow it fell 0.63 V, to -0.08 V, when SG fell, and a slower SG
+  fall (M4 1 um long) gained only 12 mV. The extracted core has 1.6 to
+  2.3 fF on those nodes, and 2 fF alone held stack_a at 0.46 V in the same
+  cut. The schematic now carries the extracted wire loads of stack_a,
+  stack_b, help_a and help_b, and the enable bench at slow reads 94.66 mV,
+  its worst device again the comparator (compare_n against VDD after the
+  wake), in ``signoff sim`` and in the CI run of commit 7d88943.
 - The plain PMOS leaks out of the high X as it nears VDD. At the locked fast
   corner (1.32 V) this is small, but the review of the plan estimated
   22.5 pA at ff, 85 C and 1.08 V, a crossing that no row names. The droop

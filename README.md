@@ -116,8 +116,8 @@ point and solver settings) hold the measurements behind each choice.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 7282af9
-(2026-12-26), which ran `make test`: pytest (100 passed), then
+The figures below come from `.ci/run` on a clean clone of commit 7d88943
+(2026-12-27), which ran `make test`: pytest (101 passed), then
 `signoff run` on both configurations. The converter ended SIGNOFF OPEN,
 with everything that failed on `signoff/pending`, and the drawn core
 SIGNOFF PASS. The ramp, power and droop benches simulate the extracted
@@ -130,12 +130,12 @@ Icarus. No figure comes from the model yet.
 |---|---|---|---|---|---|---|
 | conversion_tt | at most 1 LSB | 0 LSB | | | extracted core | met |
 | conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core | met, codes 6 to 1017 |
-| overstress | at most 50 mV | 60.87 mV | 92.92 mV | 83.06 mV | schematic core | missed, in `signoff/pending` |
-| wake | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | schematic core | met |
+| overstress | at most 50 mV | 60.53 mV | 94.66 mV | 83.06 mV | schematic core | missed, in `signoff/pending` |
+| wake | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic core | met |
 | supply_steps | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic core | met |
-| active_power | at most 10 uW | 3.19 uW | | | extracted core | met |
+| active_power | at most 10 uW | 3.20 uW | | | extracted core | met |
 | sleep_current | at most 50 nA | 9.19 nA | | | extracted core | met |
-| droop | at most 0.25 mV | | | 0.087 to 0.149 mV over ten samples | extracted core | met |
+| droop | at most 0.25 mV | | | 0.082 to 0.147 mV over ten samples, the worst of +-0.9 and +-1.0 V held | extracted core | met |
 | sndr, sfdr, model_agreement | | | | | | the model comes later |
 | logic_bench, reset_unknowns | | | | | | the sequencer's own benches come later |
 | flow_violations, setup_slack, hold_slack | | | | | | the OpenROAD flow comes later |
@@ -148,9 +148,12 @@ operating point, which moved the fast figure from 58.1 to 83.1 mV against
 the earlier bench that ran its cases one after another. The sleep current
 rose from 7.81 to 9.19 nA against the run of commit "Droop bench at reltol
 1e-4", with the solver shunts gone and the CDAC in its per-plate form;
-where the extra current flows was not measured. The planted fault that
-draws the settle and helper paths as single long devices still fails the
-droop row.
+where the extra current flows was not measured. With VCM at 0.5 VREF the
+droop bench read 0.165 to 0.284 mV once it held the ends of the input
+range (commit 4211314, `signoff sim`); VCM at 0.55 VREF keeps the low top
+plate 0.1 V above VSS (Design notes, Droop at the ends of the input range).
+The planted fault that draws the settle and helper paths as single long
+devices fails the droop row at 0.61 to 1.18 mV.
 
 The drawn core is judged by `signoff run signoff/vitsar_sampler.toml` in
 the same run: DRC and LVS clean (KLayout and Netgen), extracted, 6007.9 um2
@@ -162,23 +165,21 @@ by those rules. A tile of 24 CDAC units passes DRC and LVS in the same run.
 
 ### Run time
 
-`make test` took 1727 s on 8 cores in that run, against the 30 minutes
-aimed at, and 203 CPU minutes in all (the `time` of `.ci/run`), against the
-150 aimed at (`signoff/pending`, ci_time). The runs of commits 070be77 and
-f4e68ad gave the same figures in 1628 s and 1496 s, with 200 and 180 CPU
-minutes. Each bench prints the CPU time of its ngspice runs, one thread
-each:
+`make test` took 2286 s on 8 cores in that run, against the 30 minutes
+aimed at, and 269 CPU minutes in all (the `time` of `.ci/run`), against the
+150 aimed at (`signoff/pending`, ci_time). The run of commit 7282af9 took
+1727 s and 203 CPU minutes, with two held inputs in the droop bench. Each
+bench prints the CPU time of its ngspice runs, one thread each:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| ramp | 17.7 min | 19.3 min | 16.6 min |
-| enable (four cases side by side) | 16.6 min | 17.8 min | 16.1 min |
-| supply (three runs side by side) | 27.1 min, one run made again | 29.6 min, one run made again | 17.6 min |
-| power | 5.8 min | | |
-| droop (ten samples) | | | 8.4 min, 0.78 to 0.90 min a sample |
+| ramp | 22.4 min | 23.9 min | 23.7 min |
+| enable (four cases side by side) | 23.9 min, two runs made again | 22.8 min | 20.3 min |
+| supply (three runs side by side) | 24.6 min | 26.8 min | 22.5 min |
+| power | 7.8 min | | |
+| droop (ten samples, four held inputs each) | | | 24.5 min, 2.20 to 2.73 min a sample |
 
-The planted droop fault, pytest and the drawn core's configuration took
-about two minutes of wall time together.
+The planted droop fault took 276 s of wall time after the rows.
 
 ### Block benches
 
