@@ -103,19 +103,19 @@ xkflop_n kflop_n kflop_nb clock kcmp_n vdd_logic vdd_logic 0 sg13g2_dfrbp_1
 * channel charge moves fast at both strobe edges. The decision flips every cycle.
 vsupw vddw_src 0 {vdd}
 rsupw vddw_src vddw 1
-vwinp src_wp 0 pwl(0 0.10 751n 0.10 752n 0.98 1251n 0.98 1252n 0.10 1751n 0.10 1752n 0.93
-+ 2251n 0.98 2252n 0.10 2751n 0.10 2752n 0.98 3251n 0.98 3252n 0.10 3751n 0.10 3752n 0.93
-+ 4251n 0.98 4252n 0.10 4751n 0.10 4752n 0.98 5251n 0.98 5252n 0.10 5751n 0.10 5752n 0.93
-+ 6251n 0.98 6252n 0.10 6751n 0.10 6752n 0.98 7251n 0.98 7252n 0.10 7751n 0.10 7752n 0.93
-+ 8251n 0.98 8252n 0.10 8751n 0.10 8752n 0.98 9251n 0.98 9252n 0.10 9751n 0.10 9752n 0.93
-+ 10251n 0.98 10252n 0.10 10751n 0.10 10752n 0.98 11251n 0.98 11252n 0.10 11751n 0.05
+vwinp src_wp 0 pwl(0 0.10 751n 0.10 752n 0.98 1251n 0.98 1252n 0.10 1751n 0.10 1752n 0.98
++ 2251n 0.98 2252n 0.10 2751n 0.10 2752n 0.98 3251n 0.98 3252n 0.10 3751n 0.10 3752n 0.98
++ 4251n 0.98 4252n 0.10 4751n 0.10 4752n 0.98 5251n 0.98 5252n 0.10 5751n 0.10 5752n 0.98
++ 6251n 0.98 6252n 0.10 6751n 0.10 6752n 0.98 7251n 0.98 7252n 0.10 7751n 0.10 7752n 0.98
++ 8251n 0.98 8252n 0.10 8751n 0.10 8752n 0.98 9251n 0.98 9252n 0.10 9751n 0.10 9752n 0.98
++ 10251n 0.98 10252n 0.10 10751n 0.10 10752n 0.98 11251n 0.98 11252n 0.10 11751n 0.10
 + 11752n 0.98 12251n 0.98 12252n 0.10 12751n 0.10 12752n 0.98)
-vwinn src_wn 0 pwl(0 0.98 751n 0.98 752n 0.10 1251n 0.10 1252n 0.98 1751n 0.98 1752n 0.05
-+ 2251n 0.10 2252n 0.98 2751n 0.98 2752n 0.10 3251n 0.10 3252n 0.98 3751n 0.98 3752n 0.05
-+ 4251n 0.10 4252n 0.98 4751n 0.98 4752n 0.10 5251n 0.10 5252n 0.98 5751n 0.98 5752n 0.05
-+ 6251n 0.10 6252n 0.98 6751n 0.98 6752n 0.10 7251n 0.10 7252n 0.98 7751n 0.98 7752n 0.05
-+ 8251n 0.10 8252n 0.98 8751n 0.98 8752n 0.10 9251n 0.10 9252n 0.98 9751n 0.98 9752n 0.05
-+ 10251n 0.10 10252n 0.98 10751n 0.98 10752n 0.10 11251n 0.10 11252n 0.98 11751n 0.93
+vwinn src_wn 0 pwl(0 0.98 751n 0.98 752n 0.10 1251n 0.10 1252n 0.98 1751n 0.98 1752n 0.10
++ 2251n 0.10 2252n 0.98 2751n 0.98 2752n 0.10 3251n 0.10 3252n 0.98 3751n 0.98 3752n 0.10
++ 4251n 0.10 4252n 0.98 4751n 0.98 4752n 0.10 5251n 0.10 5252n 0.98 5751n 0.98 5752n 0.10
++ 6251n 0.10 6252n 0.98 6751n 0.98 6752n 0.10 7251n 0.10 7252n 0.98 7751n 0.98 7752n 0.10
++ 8251n 0.10 8252n 0.98 8751n 0.98 8752n 0.10 9251n 0.10 9252n 0.98 9751n 0.98 9752n 0.10
++ 10251n 0.10 10252n 0.98 10751n 0.98 10752n 0.10 11251n 0.10 11252n 0.98 11751n 0.98
 + 11752n 0.10 12251n 0.10 12252n 0.98 12751n 0.98 12752n 0.10)
 rwinp src_wp winp 10k
 rwinn src_wn winn 10k
