@@ -128,14 +128,15 @@ def main():
 
     log = spice.run(folder, "droop.sp", hold_deck(header, cells), timeout=5400)
     found = spice.figures(log)
-    worst, value = droop.worst_droop(found, capacitance, capacitance, [run for run, _ in ROW_RUNS])
+    runs = [run for run, _ in ROW_RUNS]
+    each = droop.droops(found, capacitance, capacitance, runs)
+    worst, value = droop.worst_droop(found, capacitance, capacitance, runs)
 
     print(f"array capacitance at the top plate: {capacitance * 1e12:.4f} pF")
     for name, held in ROW_RUNS:
         moved = [found.get(f"x{side}_stop_{name}", float("nan")) - found.get(f"x{side}_start_{name}", float("nan"))
                  for side in ("p", "n")]
-        each = droop.differential_droop(found[f"charge_p_{name}"], found[f"charge_n_{name}"], capacitance, capacitance)
-        print(f"{held:+.2f} V held: droop {each * 1e3:.5f} mV;"
+        print(f"{held:+.2f} V held: droop {each[name] * 1e3:.5f} mV;"
               f" charge into the arrays {found[f'charge_p_{name}'] * 1e15:+.4f} fC (P),"
               f" {found[f'charge_n_{name}'] * 1e15:+.4f} fC (N); node voltages moved"
               f" {moved[0] * 1e3:+.4f} mV (P), {moved[1] * 1e3:+.4f} mV (N), not used")

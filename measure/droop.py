@@ -20,8 +20,8 @@ def differential_droop(charge_p, charge_n, capacitance_p, capacitance_n):
     return abs(held_change(charge_p, capacitance_p) - held_change(charge_n, capacitance_n))
 
 
-def worst_droop(figures, capacitance_p, capacitance_n, runs):
-    """(run, volts) of the largest droop; figures holds charge_p_<run> and charge_n_<run> for each run."""
+def droops(figures, capacitance_p, capacitance_n, runs):
+    """Droop (volts) of each run; figures holds charge_p_<run> and charge_n_<run> for each run."""
     if not runs:
         raise WaveError("no runs to compare")
     values = {}
@@ -32,6 +32,12 @@ def worst_droop(figures, capacitance_p, capacitance_n, runs):
             raise WaveError("missing figures: " + ", ".join(missing))
         values[run] = differential_droop(figures[names[0]], figures[names[1]],
                                          capacitance_p, capacitance_n)
+    return values
+
+
+def worst_droop(figures, capacitance_p, capacitance_n, runs):
+    """(run, volts) of the largest droop over the runs."""
+    values = droops(figures, capacitance_p, capacitance_n, runs)
     run = max(values, key=values.get)
     return run, values[run]
 

@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from measure import spice
-from measure.droop import HOLD, INPUTS, differential_droop, driven_top, held_change, probed_top, worst_droop
+from measure.droop import HOLD, INPUTS, differential_droop, droops, driven_top, held_change, probed_top, worst_droop
 from measure.waves import WaveError
 
 ARRAY = 3.7e-12
@@ -55,6 +55,11 @@ def test_worst_over_every_held_input():
     # a run that the list leaves out is not read
     run, _ = worst_droop(figures, 1e-12, 1e-12, names[:2])
     assert run == "minus_0v90"
+    # each run's droop, as the bench prints it
+    values = droops(figures, 1e-12, 1e-12, names)
+    assert values["plus_0v90"] == pytest.approx(2e-4) and values["plus_1v00"] == pytest.approx(1.2e-3)
+    with pytest.raises(WaveError):
+        droops(figures, 1e-12, 1e-12, ["plus_1v10"])
 
 
 def test_missing_or_bad_input_fails():
