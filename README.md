@@ -5,7 +5,10 @@ for the housekeeping channel of a low-power radio. It measures battery,
 temperature-sensor and RSSI voltages between radio bursts and sleeps between
 readings. It uses sg13_lv devices and cap_cmim units on one supply of 1.08 to
 1.32 V over -40 to 85 C. Full scale is ±1.0 V differential around a common mode
-of 0.5 V, with a 2 MHz clock and a 1.0 V reference from the host.
+of 0.5 V, with a 2 MHz clock and a 1.0 V reference from the host. Code c is
+centred on a differential input of (c - 511) LSB, with 1 LSB = 2 V / 1024, so
+0 V reads code 511. The figures below hold for a source of 1 kOhm on each
+input.
 
 The input is sampled on the bottom plate of a binary capacitor array. During
 track, the common top plates (XP, XN) are held at VCM by stacked bottom-plate
@@ -124,7 +127,9 @@ SIGNOFF PASS. The ramp, power and droop benches simulate the extracted
 sampler core (capacitance only, from `make layout`) with the schematic
 blocks around it; the enable and supply benches simulate the schematic
 core (`signoff/pending`, schematic_core). The sequencer is co-simulated in
-Icarus. No figure comes from the model yet.
+Icarus. No figure comes from the model yet. The converter runs use nominal
+devices, so the conversion figures hold no offset; the untrimmed offset has
+not been measured.
 
 | Row | Limit | tt | slow | fast | Circuit | Status |
 |---|---|---|---|---|---|---|
