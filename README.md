@@ -15,10 +15,11 @@ track, the common top plates (XP, XN) are held at VCM by stacked bottom-plate
 switches while every bit plate follows the input through a bootstrapped NMOS
 switch. VCM is 0.55 VREF, above the input common mode, so that a held
 full-scale sample leaves the low top plate 0.1 V above VSS, where the off
-paths of the bottom-plate switches leak little. The bottom-plate switches open first, and that edge is the sampling
-instant. The CDAC drivers then move the plates between VREF and VSS and a
-StrongARM comparator decides each bit. A SystemVerilog sequencer holds the SAR
-register and the conversion control.
+paths of the bottom-plate switches leak little. The bottom-plate switches
+open first, and that edge is the sampling instant. The CDAC drivers then
+move the plates between VREF and VSS and a StrongARM comparator decides
+each bit. A SystemVerilog sequencer holds the SAR register and the
+conversion control.
 
 ## Block diagram
 
@@ -127,9 +128,9 @@ SIGNOFF PASS. The ramp, power and droop benches simulate the extracted
 sampler core (capacitance only, from `make layout`) with the schematic
 blocks around it; the enable and supply benches simulate the schematic
 core (`signoff/pending`, schematic_core). The sequencer is co-simulated in
-Icarus. No figure comes from the model yet. The converter runs use nominal
-devices, so the conversion figures hold no offset; the untrimmed offset has
-not been measured.
+Icarus. No figure comes from the model yet. Every bench but droop runs on
+nominal devices, so the conversion figures hold no offset; the untrimmed
+offset has not been measured.
 
 | Row | Limit | tt | slow | fast | Circuit | Status |
 |---|---|---|---|---|---|---|
